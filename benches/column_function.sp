@@ -1,0 +1,14 @@
+Solcim column: write a pattern, read each row back, then products
+.include $ROOT/benches/column_harness.spice
+.include $ROOT/benches/stimulus/column_function.spice
+vtie vref_dac vref 0
+
+.save v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
+.save v(xcolumn.col) v(xcolumn.dac)
+
+.control
+set num_threads=1
+tran 10n 16.85u
+wrdata column_function.txt v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(xcolumn.col) v(xcolumn.dac)
+.endc
+.end
