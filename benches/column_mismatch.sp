@@ -3,52 +3,52 @@ Solcim column: vref_dac search for the code step at count 60
 .include $ROOT/benches/stimulus/column_mismatch.spice
 
 * DAC REFERENCE
-* Only the DAC drivers see the scaled reference, so neither plate gains a device.
-.param scale=1
-vvref_dac vref_dac_source 0 {vref*scale}
+* Only the DAC drivers see the searched reference, so neither plate gains a device.
+vvref_dac vref_dac_source 0 {vref*0.96}
 rvref_dac vref_dac_source vref_dac 100
 
-.save v(dac6) v(dac5) v(dac4) v(dac3) v(dac2)
+.save v(dac6) v(dac5) v(dac4) v(dac3) v(dac2) v(vref_source)
 
 .control
 set num_threads=1
 
 * BISECTION
-* Each probe converts once and reads the decisions down to the trial at 60,
-* which the bit-1 trial follows at 0.9 us. The code is 60 or more exactly
-* when that trial was kept.
+* Conversions run back to back from 0.2 us, one probe each. The run stops
+* after each decision at the trial of 60, where the code is 60 or more exactly
+* when that trial was kept. The reference then moves for the next conversion,
+* while the DAC still holds the last one and its reset is yet to come.
 let low = 0.96
 let high = 1.05
+let scale = low
 let probe = 0
 while probe < 8
-  if probe = 0
-    let scale = low
-  else
-    if probe = 1
-      let scale = high
-    else
-      let scale = (low + high) / 2
-    end
-  end
-  alterparam scale = $&scale
-  reset
-  tran 10n 0.95u
-  meas tran b6 find v(dac6) at=0.94u
-  meas tran b5 find v(dac5) at=0.94u
-  meas tran b4 find v(dac4) at=0.94u
-  meas tran b3 find v(dac3) at=0.94u
-  meas tran b2 find v(dac2) at=0.94u
-  let level = 64 * (b6 > 0.9) + 32 * (b5 > 0.9) + 16 * (b4 > 0.9) + 8 * (b3 > 0.9) + 4 * (b2 > 0.9)
-  let kept = level >= 60
+  let stop_time = 1.15e-6 + probe * 1e-6
+  stop when time = $&stop_time
+  let probe = probe + 1
+end
+
+let probe = 0
+tran 10n 7.95u
+while probe < 8
+  let last = length(time) - 1
+  let level = 64 * (v(dac6)[last] gt 0.9) + 32 * (v(dac5)[last] gt 0.9) + 16 * (v(dac4)[last] gt 0.9) + 8 * (v(dac3)[last] gt 0.9) + 4 * (v(dac2)[last] gt 0.9)
   echo "probe $&scale $&level"
-  if probe > 1
-    if kept
+  if probe = 0
+    let scale = high
+  else
+    if level ge 60
       let low = scale
     else
       let high = scale
     end
+    let scale = (low + high) / 2
   end
+  let reference = v(vref_source)[0] * scale
+  alter vvref_dac dc = $&reference
   let probe = probe + 1
+  if probe < 8
+    resume
+  end
 end
 .endc
 .end

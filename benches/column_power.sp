@@ -19,7 +19,7 @@ meas tran reference_volts avg v(vref_source) from=0.25u to=20.25u
 
 let vdd_uw = -supply * supply_volts * 1e6
 let vref_uw = -reference * reference_volts * 1e6
-let dac_uw = dac_reference * reference_volts * 1e6
+let dac_uw = -dac_reference * reference_volts * 1e6
 let logic_uw = -logic * supply_volts * 1e6
 let power_uw = vdd_uw + vref_uw
 echo "power_uw = $&power_uw"

@@ -13,6 +13,7 @@ CLOCK_EDGE = 0.5e-9
 CYCLES = 10
 WRITE = 50e-9
 SEED = 20261225
+PROBES = 8
 
 FUNCTION_WEIGHTS = [3, 12, 5, 10, 15, 0, 9, 6]
 FUNCTION_PRODUCTS = [0xFF, 0x00, 0x81, 0x3C, 0xA5, 0x5A, 0x0F, 0xF0]
@@ -88,9 +89,9 @@ def transfer_schedule():
 
 def mismatch_schedule():
     preset = [8, 7, 8, 7, 8, 7, 8, 7]
-    # the search needs only the decisions down to the trial at 60
-    conversions = [Conversion(2e-7, 0xFF, 60)]
-    return Schedule("column_mismatch", 9.5e-7, conversions, preset)
+    # one probe of the search a conversion, back to back
+    conversions = [Conversion(2e-7 + probe * CYCLES * PERIOD, 0xFF, 60) for probe in range(PROBES)]
+    return Schedule("column_mismatch", conversions[-1].accept + 9.5 * PERIOD, conversions, preset)
 
 
 def power_schedule():

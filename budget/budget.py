@@ -37,9 +37,10 @@ class Parameters:
     unit_side_um: float = 2.1
     pair_area_um2: float = 24.0  # low end of the planned 24 to 30 um2
     planned_pair_areas_um2: tuple = (24.0, 30.0)
-    latch_area_um2: float = 0.5  # nfet_01v8 latch pair, W 1 L 0.5
+    latch_area_um2: float = 0.5  # nfet_01v8 latch pair of the comparator, W 1 L 0.5
+    latch_pmos_area_um2: float = 1.0  # pfet_01v8 latch pair of the comparator, W 2 L 0.5
     latch_gain: float = 8.0  # estimate, pair gain 2 Vth / Vov at the decision
-    comparator_noise_v: float = 0.5e-3  # placeholder until the .noise estimate lands
+    comparator_noise_v: float = 0.234e-3  # input-referred estimate of the comparator_noise bench (.noise), tt
     temperature_k: float = 300.15
     fixed_parasitic_fraction: float = 0.03  # assumption, routes, resets and wells
     gate_capacitance_factor: float = 2.0 / 3.0  # gate to channel in saturation
@@ -75,7 +76,8 @@ ASSUMPTIONS = (
 CAPACITOR_SIDES_UM = (1.5, 2.1, 3.0)
 PAIR_DEVICES = (("lvt24", "sky130_fd_pr__pfet_01v8_lvt", 6.0, 4.0, 2e-6),
                 ("lvt6", "sky130_fd_pr__pfet_01v8_lvt", 3.0, 2.0, 2e-6),
-                ("latch", "sky130_fd_pr__nfet_01v8", 1.0, 0.5, 1e-6))
+                ("latch", "sky130_fd_pr__nfet_01v8", 1.0, 0.5, 1e-6),
+                ("latch_pmos", "sky130_fd_pr__pfet_01v8", 2.0, 0.5, 1e-6))
 SUPPLY_V = 1.8
 AC_FREQUENCY = 1e6
 
@@ -509,7 +511,9 @@ def parasitics(parameters, unit_f, pair_area_um2):
 
 def comparator_offset_v(parameters, coefficients, pair_area_um2):
     pair = pair_difference_sigma(pelgrom_sigma(coefficients["pair_mv_um"], pair_area_um2))
-    latch = pair_difference_sigma(pelgrom_sigma(coefficients["latch_mv_um"], parameters.latch_area_um2))
+    latch = quadrature_sum([
+        pair_difference_sigma(pelgrom_sigma(coefficients["latch_mv_um"], parameters.latch_area_um2)),
+        pair_difference_sigma(pelgrom_sigma(coefficients["latch_pmos_mv_um"], parameters.latch_pmos_area_um2))])
     return 1e-3 * quadrature_sum([pair, latch / parameters.latch_gain])
 
 
@@ -697,7 +701,7 @@ CODE_SIGMA_BASIS = {
     "gradient_residue": "assumed gradient on the floor plan, worst of the count-60 patterns",
     "edge_error": "assumed edge residue on the floor plan, worst of the count-60 patterns",
     "comparator_offset": "pair A_VT of the run, latch A_VT of the run over the assumed latch gain",
-    "comparator_noise": "placeholder",
+    "comparator_noise": "estimate from .noise of the comparator_noise bench at tt",
     "kt_over_c": "both plates with their parasitics",
     "plate_imbalance": "assumed route and gate imbalance",
     "shared_attenuation": "common to both plates, cancels in the code",
@@ -844,6 +848,7 @@ def main(arguments=None):
         "unit_f": unit["mean_ff"] * 1e-15,
         "pair_mv_um": float(np.mean([measured["threshold"][tag]["coefficient_mv_um"] for tag in pair_tags])),
         "latch_mv_um": measured["threshold"]["latch"]["coefficient_mv_um"],
+        "latch_pmos_mv_um": measured["threshold"]["latch_pmos"]["coefficient_mv_um"],
     }
     array_terms = array_budget(parameters, coefficients, options.seed)
     report = build_report(parameters, coefficients, array_terms)

@@ -1,11 +1,13 @@
 .subckt solcim_comparator inp inn clk outp outn vdd vss
 
 * CLOCK INVERTER
+* clkb falls slowly, so both plates take the pair's channel charge at a rate
+* that their bottom-plate drivers can follow, and the kickback stays common.
 xckp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; pulls the reset gates up within 1 ns
-xckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long, so the tail turns on over about 2 ns
 
 * TAIL
-xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; drops under 60 mV with 0.75 V in at sf_cold and ss_cold, where headroom is short
+xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; hvt for idle leakage at ff_hot, wide for a drop under 15 mV at sf_cold and ss_cold
 
 * INPUT PAIR
 * The well of each pair device is tied to tail, not vdd, because the body effect would leave a

@@ -14,6 +14,7 @@ Every instance draws its own mismatch. A capacitor coefficient is sigma(dC/C) ti
 | pfet_01v8_lvt | W 6 L 4, 2 uA | 1.897 mV | 9.29 +- 0.33 mV um |
 | pfet_01v8_lvt | W 3 L 2, 2 uA | 3.737 mV | 9.15 +- 0.32 mV um |
 | nfet_01v8 | W 1 L 0.5, 1 uA | 7.113 mV | 5.03 +- 0.18 mV um |
+| pfet_01v8 | W 2 L 0.5, 1 uA | 5.994 mV | 5.99 +- 0.21 mV um |
 
 The budget takes the unit at 0.424 % um against the plan's 0.47, and the pair at 9.22 mV um, the mean of both sizes, against the plan's 10.9.
 
@@ -26,12 +27,12 @@ One LSB is 5.725 mV at the plate. The top-plate parasitics (173 fF on 1949 fF) g
 | capacitor mismatch | 0.0184 | unit A_C of the run, both plates, area law |
 | gradient residue | 0.0005 | assumed gradient on the floor plan, worst of the count-60 patterns |
 | edge error | 0.0016 | assumed edge residue on the floor plan, worst of the count-60 patterns |
-| comparator offset | 0.5143 | pair A_VT of the run, latch A_VT of the run over the assumed latch gain |
-| comparator noise | 0.0873 | placeholder |
+| comparator offset | 0.5466 | pair A_VT of the run, latch A_VT of the run over the assumed latch gain |
+| comparator noise | 0.0409 | estimate from .noise of the comparator_noise bench at tt |
 | kt over c | 0.0109 | both plates with their parasitics |
 | plate imbalance | 0.0636 | assumed route and gate imbalance |
 | shared attenuation | 0.0000 | common to both plates, cancels in the code |
-| total in quadrature | 0.5260 | |
+| total in quadrature | 0.5522 | |
 
 The gradient term splits into 1.2e-04 LSB from the linear part, which only the single units and the half units keep, and 5.3e-04 LSB from the quadratic part. The capacitor term drawn by Monte Carlo on the floor plan is 0.0184 LSB.
 
@@ -49,17 +50,17 @@ The gradient term splits into 1.2e-04 LSB from the linear part, which only the s
 
 | check | figure | limit | result |
 |---|---|---|---|
-| code sigma | 0.526 LSB | 0.8 LSB | pass |
-| code sigma, stretch | 0.526 LSB | 0.5 LSB | FAIL |
+| code sigma | 0.552 LSB | 0.8 LSB | pass |
+| code sigma, stretch | 0.552 LSB | 0.5 LSB | FAIL |
 | INL at typical | 0.054 LSB | 1.0 LSB | pass |
 
 | pair area | code sigma |
 |---|---|
-| 24 um2 | 0.526 LSB |
-| 30 um2 | 0.491 LSB |
-| 8.2 um2, needed for 0.8 LSB | 0.800 LSB |
-| 28.2 um2, needed for 0.5 LSB | 0.500 LSB |
-| 87 um2, the lowest total | 0.413 LSB |
+| 24 um2 | 0.552 LSB |
+| 30 um2 | 0.519 LSB |
+| 8.6 um2, needed for 0.8 LSB | 0.800 LSB |
+| 35.3 um2, needed for 0.5 LSB | 0.500 LSB |
+| 79 um2, the lowest total | 0.455 LSB |
 
 The total is lowest at a finite pair, because a larger pair adds gate capacitance to both plates, which shrinks the LSB and carries its own imbalance.
 
@@ -78,6 +79,6 @@ The array is taken as a 20 x 20 grid at 3.1 um pitch inside the dummy ring, ever
 - bowl_percent_at_100um = 0.1
 - edge_percent = 0.02
 - latch_gain = 8
-- comparator_noise_v = 0.0005
+- comparator_noise_v = 0.000234
 
 The edge residue follows the dummy-filled case of the budget example in Sources of matching error (section 3.6).

@@ -1,0 +1,52 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and fix.
+
+## Comparator tail too small at fs_hot
+The first tail of W 2 um dropped 112 mV at fs_hot with both inputs at 0.75 V,
+because the fast lvt pair draws more current there. A tail of W 4 um drops
+56 mV at fs_hot and under 15 mV at sf_cold and ss_cold.
+
+## Comparator sign check counted every decision wrong
+The latch bench built its sign sequence with `compose ... values -1 1 -1 1 -1`,
+which ngspice reads as an expression of three elements. The bench now toggles
+the sign each cycle. The cell was never wrong.
+
+## .noise would not run beside a restricted .save
+ngspice refuses a noise analysis while `.save` limits the saved vectors ("no
+data saved for Noise analysis"). The noise bench runs `save all` before
+`noise`.
+
+## Reset charge injection near the residue limit
+The first plate reset had an NMOS of W 0.84 um, whose channel charge left a
+residue of 0.45 mV at ff_hot against the 0.6 mV (a tenth of an LSB) allowed.
+At W 0.42 um the residue is 0.22 mV and the time constant 6 ns at ss_cold.
+
+## Driver bench measured nodes it did not save
+The first driver settling deck measured vref and vdd, which its `.save` had
+left out, so every measure failed. The deck saves them now.
+
+## Budget runs shared one seed
+With one seed in every mismatch deck, the 24 um2 and 6 um2 pair runs drew the
+same numbers scaled by area and gave 8.49 and 8.50 mV um. Each deck now takes
+the seed plus its index.
+
+## Budget sizing assumed a monotonic total
+The pair search first assumed that the code sigma falls as the pair grows, and
+reported 0.5 LSB as out of reach. A larger pair also loads both plates, so the
+total has a minimum (0.41 LSB near 87 um2). The search now finds the first
+crossing on a grid and bisects it.
+
+## Whole-column time step pinned at 1 ns
+`tran 1n` makes 1 ns the largest step in ngspice, so the first whole-column
+deck took 44 000 points for 16.85 us and 26 s of CPU a simulated microsecond.
+With `tran 10n` the step grows between edges and the same deck takes about
+13 s/us with the comparator stood in by a behavioural model in a scratch copy.
+
+## Search probes void after reset
+The first column_mismatch deck ran one transient a probe with `alterparam`
+and `reset`. The logic in d_cosim does not restart on `reset`, so every probe
+after the first saw an idle SAR. The search now runs all probes in one
+transient, stopping after each decision at the trial of 60 and moving vref_dac
+with `alter` before the next conversion. In the same deck, `>` in a `let`
+expression was taken as an output redirect; the deck uses `gt` and `ge`.
