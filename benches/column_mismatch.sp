@@ -4,7 +4,7 @@ Solcim column: vref_dac search for the code step at count 60
 
 * DAC REFERENCE
 * Only the DAC drivers see the searched reference, so neither plate gains a device.
-vvref_dac vref_dac_source 0 {vref*0.96}
+vvref_dac vref_dac_source 0 {vref*0.92}
 rvref_dac vref_dac_source vref_dac 100
 
 .save v(dac6) v(dac5) v(dac4) v(dac3) v(dac2) v(vref_source)
@@ -17,19 +17,19 @@ set num_threads=1
 * after each decision at the trial of 60, where the code is 60 or more exactly
 * when that trial was kept. The reference then moves for the next conversion,
 * while the DAC still holds the last one and its reset is yet to come.
-let low = 0.96
-let high = 1.05
+let low = 0.92
+let high = 1.08
 let scale = low
 let probe = 0
-while probe < 8
+while probe < 9
   let stop_time = 1.15e-6 + probe * 1e-6
   stop when time = $&stop_time
   let probe = probe + 1
 end
 
 let probe = 0
-tran 10n 7.95u
-while probe < 8
+tran 10n 9.2u
+while probe < 9
   let last = length(time) - 1
   let level = 64 * (v(dac6)[last] gt 0.9) + 32 * (v(dac5)[last] gt 0.9) + 16 * (v(dac4)[last] gt 0.9) + 8 * (v(dac3)[last] gt 0.9) + 4 * (v(dac2)[last] gt 0.9)
   echo "probe $&scale $&level"
@@ -46,7 +46,7 @@ while probe < 8
   let reference = v(vref_source)[0] * scale
   alter vvref_dac dc = $&reference
   let probe = probe + 1
-  if probe < 8
+  if probe < 9
     resume
   end
 end

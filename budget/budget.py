@@ -39,7 +39,7 @@ class Parameters:
     planned_pair_areas_um2: tuple = (24.0, 30.0)
     latch_area_um2: float = 0.5  # nfet_01v8 latch pair of the comparator, W 1 L 0.5
     latch_pmos_area_um2: float = 1.0  # pfet_01v8 latch pair of the comparator, W 2 L 0.5
-    latch_gain: float = 8.0  # estimate, pair gain 2 Vth / Vov at the decision
+    comparator_noise_v: float = 0.132e-3  # input-referred estimate of the comparator_noise bench (.noise), tt
     comparator_noise_v: float = 0.234e-3  # input-referred estimate of the comparator_noise bench (.noise), tt
     temperature_k: float = 300.15
     fixed_parasitic_fraction: float = 0.03  # assumption, routes, resets and wells

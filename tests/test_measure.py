@@ -79,7 +79,7 @@ def test_code_one_low_is_resolved_by_the_residue():
 
 # SEARCH
 
-def probes_for(step_scale, count=60, low=0.96, high=1.05, probes=8):
+def probes_for(step_scale, count=60, low=0.92, high=1.08, probes=9):
     result = []
     for probe in range(probes):
         scale = low if probe == 0 else high if probe == 1 else (low + high) / 2
@@ -93,7 +93,7 @@ def probes_for(step_scale, count=60, low=0.96, high=1.05, probes=8):
     return result
 
 
-@pytest.mark.parametrize("error", [0.0, 0.2, -0.2, 1.7])
+@pytest.mark.parametrize("error", [0.0, 0.2, -0.2, 1.7, -4.1])
 def test_search_finds_the_step(error):
     step_scale = (60.5 + error) / 60
     assert measure.step_error(probes_for(step_scale), 60) == pytest.approx(error, abs=0.05)
@@ -105,14 +105,14 @@ def test_search_without_a_step_fails():
 
 
 def test_search_with_overlapping_trials_fails():
-    probes = [(0.96, 60), (1.05, 56), (1.0, 56), (1.02, 60)]
+    probes = [(0.92, 60), (1.08, 56), (1.0, 56), (1.02, 60)]
     with pytest.raises(measure.MeasurementError):
         measure.step_error(probes, 60)
 
 
 def test_probes_read_from_a_log():
     probes = measure.read_probes(CASES / "mismatch_run.log")
-    assert probes[:2] == [(0.96, 60.0), (1.05, 56.0)]
+    assert probes[:2] == [(0.92, 60.0), (1.08, 56.0)]
     assert measure.step_error(probes, 60) == pytest.approx(0.3, abs=0.05)
 
 

@@ -27,7 +27,7 @@ cwire_n outn 0 2f
 * pair add noise, and the tail's share is common mode.
 vpair_p gate_p 0 dc 0.35 ac 1
 vpair_n gate_n 0 dc 0.35
-xtail ptail 0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail ptail 0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpair_p1 drain_p gate_p ptail ptail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpair_p2 drain_p gate_p ptail ptail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpair_n1 drain_n gate_n ptail ptail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
