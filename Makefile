@@ -23,7 +23,8 @@ netlists:
 
 # WHOLE COLUMN AT THE TYPICAL CORNER
 column: rtl
-	$(SIGNOFF) sim signoff/solcim.toml column_function --corner tt
+	$(SIGNOFF) sim signoff/solcim.toml column_function --corner tt --out build/column
+	cat build/column/spec/column_function/tt/post.log
 
 # TESTS
 test: unit signoff

@@ -67,8 +67,8 @@ reading.
      - The reset rises and falls at falling edges, half a cycle away from
        every bottom-plate edge, with 50 ns between the reset falling and the
        activations rising.
-     - column_function with count 120 at ff_hot and fs_hot. The logic bench
-       assertion is not built yet.
+     - column_transfer at every corner, which ends at count 120. The logic
+       bench assertion is not built yet.
    * - 7
      - The planned benches exceeded the CI time aim.
      - erodes margin

@@ -50,3 +50,26 @@ after the first saw an idle SAR. The search now runs all probes in one
 transient, stopping after each decision at the trial of 60 and moving vref_dac
 with `alter` before the next conversion. In the same deck, `>` in a `let`
 expression was taken as an output redirect; the deck uses `gt` and `ge`.
+
+## Every code one low on floating plates
+With the first comparator in the column, every code at tt came out one below
+its count, although the comparator bench decided 0.25 LSB right. When the
+comparator fires, the pair's channel charge kicks both floating plates up by
+about 70 mV within 1 ns. The DAC plate, with eight units a driver, has slower
+bottom-plate drivers behind its units than the column plate, so for that
+nanosecond the DAC plate sat 4.4 mV higher and the trial at the count was
+rejected. Inverters of about 1 kOhm in the plate drivers, and a clock inverter
+that turns the tail on over about 2 ns, cut the difference during the
+decision to about 0.6 mV, and every code at tt is right.
+
+## Comparator offset far above the budget
+The first column_mismatch run spread the code error at count 60 over several
+LSB, and five of 30 samples had no code step inside the search bracket. The
+staircase bench comparator_offset gives 16 mV sigma at a 0.35 V input. The
+error budget had taken the offset from the pair's threshold spread alone
+(3 mV at 24 um2). At a low input the pair works at about 1 V of overdrive, so
+its gain before the latch engages is near 1, and the minimum-size latch and
+reset devices (55 mV sigma each for a 0.42 um by 0.15 um nfet) reach the
+input almost undivided. The latch devices were enlarged to 0.5 um2 (nfet) and
+1 um2 (pfet), and the budget now measures them at their drawn size. The
+offset is still far above its share, so code_sigma stays on the pending list.
