@@ -8,7 +8,7 @@ vtie vref_dac vref 0
 
 .control
 set num_threads=1
-tran 10n 16.85u
+tran 50n 12.85u
 wrdata column_function.txt v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(xcolumn.col) v(xcolumn.dac)
 .endc
 .end

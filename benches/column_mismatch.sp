@@ -28,7 +28,7 @@ while probe < 9
 end
 
 let probe = 0
-tran 10n 9.2u
+tran 50n 9.2u
 while probe < 9
   let last = length(time) - 1
   let level = 64 * (v(dac6)[last] gt 0.9) + 32 * (v(dac5)[last] gt 0.9) + 16 * (v(dac4)[last] gt 0.9) + 8 * (v(dac3)[last] gt 0.9) + 4 * (v(dac2)[last] gt 0.9)

@@ -7,7 +7,7 @@ vtie vref_dac vref 0
 
 .control
 set num_threads=1
-tran 10n 20.3u
+tran 50n 20.3u
 
 * AVERAGES
 meas tran supply avg i(vvdd) from=0.25u to=20.25u

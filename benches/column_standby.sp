@@ -7,7 +7,7 @@ vtie vref_dac vref 0
 
 .control
 set num_threads=1
-tran 10n 5u
+tran 50n 5u
 
 * AVERAGES
 * The clock stops low at 1.5 us; the last microsecond is taken once every

@@ -8,7 +8,7 @@ vtie vref_dac vref 0
 
 .control
 set num_threads=1
-tran 10n 16.35u
+tran 50n 16.35u
 wrdata column_transfer.txt v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(xcolumn.col) v(xcolumn.dac)
 .endc
 .end

@@ -15,8 +15,9 @@ WRITE = 50e-9
 SEED = 20261225
 PROBES = 9
 
-FUNCTION_WEIGHTS = [3, 12, 5, 10, 15, 0, 9, 6]
-FUNCTION_PRODUCTS = [0xFF, 0x00, 0x81, 0x3C, 0xA5, 0x5A, 0x0F, 0xF0]
+# the full product, 68, sets the top code bit
+FUNCTION_WEIGHTS = [3, 12, 5, 10, 15, 0, 9, 14]
+FUNCTION_PRODUCTS = [0xFF, 0xA5, 0x5A, 0x3C]
 
 
 @dataclass

@@ -73,7 +73,7 @@ reading.
      - The planned benches exceeded the CI time aim.
      - erodes margin
      - Weights preset by .ic outside column_function and column_transfer, a
-       time step free to grow to 10 ns between edges, the fault aimed at
+       time step free to grow to 50 ns between edges, the fault aimed at
        column_function at tt alone.
      - CPU seconds per simulated microsecond and the sign-off wall time are
        recorded in the failure notes.

@@ -42,6 +42,10 @@ crossing on a grid and bisects it.
 deck took 44 000 points for 16.85 us and 26 s of CPU a simulated microsecond.
 With `tran 10n` the step grows between edges and the same deck takes about
 13 s/us with the comparator stood in by a behavioural model in a scratch copy.
+With the transistor comparator, column_function at tt (12.85 us, four
+products) took 311 s of CPU with `tran 10n` and 281 s with `tran 50n`, with
+the same codes and plate residues within 0.01 mV, so the column decks run
+with `tran 50n` at about 22 s/us.
 
 ## Search probes void after reset
 The first column_mismatch deck ran one transient a probe with `alterparam`
