@@ -35,12 +35,13 @@ class Parameters:
     weight_bits: int = 4
     dac_bits: int = 7
     unit_side_um: float = 2.1
-    pair_area_um2: float = 24.0  # low end of the planned 24 to 30 um2
+    pair_area_um2: float = 20.0  # two W 5 L 2 devices a side
     planned_pair_areas_um2: tuple = (24.0, 30.0)
-    latch_area_um2: float = 0.5  # nfet_01v8 latch pair of the comparator, W 1 L 0.5
-    latch_pmos_area_um2: float = 1.0  # pfet_01v8 latch pair of the comparator, W 2 L 0.5
-    comparator_noise_v: float = 0.132e-3  # input-referred estimate of the comparator_noise bench (.noise), tt
-    comparator_noise_v: float = 0.234e-3  # input-referred estimate of the comparator_noise bench (.noise), tt
+    latch_area_um2: float = 0.21  # nfet_01v8 latch pair of the comparator, W 0.42 L 0.5
+    latch_pmos_area_um2: float = 4.0  # pfet_01v8_lvt latch pair of the comparator, W 4 L 1
+    latch_sensitivity: float = 0.015  # input shift per gate shift of one latch nfet, gate-shift run at tt
+    latch_pmos_sensitivity: float = 0.34  # input shift per gate shift of one latch pmos, gate-shift run at tt
+    comparator_noise_v: float = 0.219e-3  # input-referred estimate of the comparator_noise bench (.noise), tt
     temperature_k: float = 300.15
     fixed_parasitic_fraction: float = 0.03  # assumption, routes, resets and wells
     gate_capacitance_factor: float = 2.0 / 3.0  # gate to channel in saturation
@@ -70,14 +71,15 @@ class Parameters:
 ASSUMPTIONS = (
     "fixed_parasitic_fraction", "gate_capacitance_swing", "fixed_imbalance_f",
     "gate_imbalance", "gradient_percent_per_100um", "gradient_angle_deg",
-    "bowl_percent_at_100um", "edge_percent", "latch_gain", "comparator_noise_v",
+    "bowl_percent_at_100um", "edge_percent", "latch_sensitivity", "latch_pmos_sensitivity",
+    "comparator_noise_v",
 )
 
 CAPACITOR_SIDES_UM = (1.5, 2.1, 3.0)
 PAIR_DEVICES = (("lvt24", "sky130_fd_pr__pfet_01v8_lvt", 6.0, 4.0, 2e-6),
                 ("lvt6", "sky130_fd_pr__pfet_01v8_lvt", 3.0, 2.0, 2e-6),
-                ("latch", "sky130_fd_pr__nfet_01v8", 1.0, 0.5, 1e-6),
-                ("latch_pmos", "sky130_fd_pr__pfet_01v8", 2.0, 0.5, 1e-6))
+                ("latch", "sky130_fd_pr__nfet_01v8", 0.42, 0.5, 0.5e-6),
+                ("latch_pmos", "sky130_fd_pr__pfet_01v8_lvt", 4.0, 1.0, 1e-6))
 SUPPLY_V = 1.8
 AC_FREQUENCY = 1e6
 
@@ -511,10 +513,11 @@ def parasitics(parameters, unit_f, pair_area_um2):
 
 def comparator_offset_v(parameters, coefficients, pair_area_um2):
     pair = pair_difference_sigma(pelgrom_sigma(coefficients["pair_mv_um"], pair_area_um2))
-    latch = quadrature_sum([
-        pair_difference_sigma(pelgrom_sigma(coefficients["latch_mv_um"], parameters.latch_area_um2)),
-        pair_difference_sigma(pelgrom_sigma(coefficients["latch_pmos_mv_um"], parameters.latch_pmos_area_um2))])
-    return 1e-3 * quadrature_sum([pair, latch / parameters.latch_gain])
+    latch = parameters.latch_sensitivity * pair_difference_sigma(
+        pelgrom_sigma(coefficients["latch_mv_um"], parameters.latch_area_um2))
+    latch_pmos = parameters.latch_pmos_sensitivity * pair_difference_sigma(
+        pelgrom_sigma(coefficients["latch_pmos_mv_um"], parameters.latch_pmos_area_um2))
+    return 1e-3 * quadrature_sum([pair, latch, latch_pmos])
 
 
 def kt_over_c_v(parameters, total_f):
@@ -700,7 +703,7 @@ CODE_SIGMA_BASIS = {
     "capacitor_mismatch": "unit A_C of the run, both plates, area law",
     "gradient_residue": "assumed gradient on the floor plan, worst of the count-60 patterns",
     "edge_error": "assumed edge residue on the floor plan, worst of the count-60 patterns",
-    "comparator_offset": "pair A_VT of the run, latch A_VT of the run over the assumed latch gain",
+    "comparator_offset": "pair A_VT of the run, latch A_VT of the run times the assumed sensitivity at the input",
     "comparator_noise": "estimate from .noise of the comparator_noise bench at tt",
     "kt_over_c": "both plates with their parasitics",
     "plate_imbalance": "assumed route and gate imbalance",

@@ -1,31 +1,34 @@
 .subckt solcim_comparator inp inn clk outp outn vdd vss
 
 * CLOCK INVERTER
-* clkb falls slowly, so both plates take the pair's channel charge at a rate
-* that their bottom-plate drivers can follow, and the kickback stays common.
 xckp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; pulls the reset gates up within 1 ns
-xckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long, so the tail turns on over about 2 ns
+xckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; releases the reset before the tail carries current
 
 * TAIL
-xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; hvt for idle leakage at ff_hot, wide for a drop under 15 mV at sf_cold and ss_cold
+* The tail is a current limit, not a switch. The pair then runs near weak inversion, so its gain
+* before the latch engages is high, and the plates give up the pair's channel charge at the rate
+* this device allows, which keeps the kickback common.
+xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; hvt for idle leakage at ff_hot, 1/0.5 for latch time under 15 ns at fs_hot
 
 * INPUT PAIR
 * The well of each pair device is tied to tail, not vdd, because the body effect would leave a
 * pfet with no current at sf, 0 C and 1.62 V when the plates sit at 0.75 V.
-xinp1 dp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; 24 um2 a side for offset, 2 um against short-channel spread
-xinp2 dp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xinn1 dn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xinn2 dn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xinp1 dp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 20 um2 a side, about 2.6 mV of the offset, gate area sets the energy
+xinp2 dp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn1 dn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn2 dn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * LATCH
 * A lower gate draws more current, so dn rises first when inp is above inn and its side (lp) wins.
-xlatp_n ln lp dp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 1 um2 keeps its offset near 6 mV before the pair gain
-xlatp_p lp ln dn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatn_n ln lp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 0.5 um2, since a minimum nfet has 55 mV of threshold spread
-xlatn_p lp ln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The latch pmos are lvt so that they engage while dp and dn are still below the limited tail at
+* 0.02 V input, and the pair is still in saturation when they do.
+xlatp_n ln lp dp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 4 um2, about 1.2 mV of the offset after the pair gain
+xlatp_p lp ln dn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlatn_n ln lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; small, these engage after the decision and add under 0.1 mV
+xlatn_p lp ln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RESET TO GROUND
-xrstdp dp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, the reset phase lasts 50 ns
+xrstdp dp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, the reset phase lasts 50 ns and is off before the tail conducts
 xrstdn dn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstlp lp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstln ln clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -50,6 +53,6 @@ cw_lp lp vss 2f   ; latch to the NOR gates, wire estimate
 cw_ln ln vss 2f   ; latch to the NOR gates, wire estimate
 cw_outp outp vss 1f   ; wire estimate
 cw_outn outn vss 1f   ; wire estimate
-cw_well tail vss 15f   ; pair n-well to substrate, about 130 um2 of well, estimate
+cw_well tail vss 13f   ; pair n-well to substrate, about 110 um2 of well, estimate
 
 .ends

@@ -77,6 +77,15 @@ def test_kt_over_c_of_two_plates():
     assert single == pytest.approx(45.5e-6, rel=0.01)
 
 
+def test_comparator_offset_weighs_the_latch_by_its_sensitivity():
+    parameters = replace(budget.Parameters(), latch_area_um2=1.0, latch_pmos_area_um2=4.0,
+                         latch_sensitivity=0.0, latch_pmos_sensitivity=0.5)
+    coefficients = {"pair_mv_um": 10.0, "latch_mv_um": 50.0, "latch_pmos_mv_um": 8.0}
+    # pair 2 mV a device at 25 um2, latch pmos 4 mV a device, half of it at the input
+    pair_only = budget.comparator_offset_v(replace(parameters, latch_pmos_sensitivity=0.0), coefficients, 25.0)
+    assert pair_only == pytest.approx(2.0 * math.sqrt(2.0) * 1e-3)
+    assert budget.comparator_offset_v(parameters, coefficients, 25.0) == pytest.approx(4.0e-3)
+
 # FLOOR PLAN AND GRADIENT
 
 @pytest.fixture(scope="module")
