@@ -21,8 +21,11 @@ reading.
        where a standard-threshold PMOS pair carries tens of pA and never
        regenerates within the half cycle.
      - blocks the function
-     - Input pair of pfet_01v8_lvt with its well on the common source.
-       Standard-threshold tail and latch.
+     - Input pair of pfet_01v8_lvt with its well on the common source. The
+       hvt tail is a current limit and the latch pmos are lvt, for the
+       offset (row 2), so the tail drops 98 to 328 mV by design and the
+       plan's 60 mV bound on it no longer applies. The latch bench prints
+       the drop and every decision.
      - comparator_latch at sf_cold, ss_cold and fs_hot (0.75 V and 0.02 V,
        split by 0.25 LSB), make blocks. column_function and column_transfer
        at every corner.
@@ -31,16 +34,21 @@ reading.
        offset is near 0.55 LSB.
      - erodes margin
      - The error budget measures the pair at 9.2 mV um at the gate, below the
-       10.9 mV um of the plan, and gives 0.53 LSB at 24 um2 and 0.49 LSB at
-       30 um2. The pair stays at 24 um2 a side, so the 0.5 LSB stretch is not
-       expected to be met without a larger pair.
-     - make budget. column_mismatch over 30 samples.
+       10.9 mV um of the plan. The first comparator still had 16 mV of
+       offset, because its latch pmos reached the input almost undivided.
+       With a current-limited tail and lvt latch pmos of 4 um2 the offset
+       is 3.27 mV at a 0.35 V input with a pair of 20 um2 a side, and the
+       budget weighs each latch device by its measured sensitivity at the
+       input. The offset rises at a low input common mode.
+     - comparator_offset over 30 samples at tt. make budget. column_mismatch
+       over 30 samples.
    * - 3
      - Channel charge and drain nodes of the pair cost about 0.85 pJ a
        decision, so the average power nears the limit.
      - erodes margin
-     - Drain and output nodes of 15 fF or less, seven firings a conversion,
-       comparator held in reset while idle.
+     - Seven firings a conversion, comparator held in reset while idle. The
+       latch nodes carry the 4 um2 lvt latch gates, above the plan's 15 fF,
+       and the comparator takes 0.77 pJ a decision.
      - comparator_energy (100 decisions at 0.35 V, tt), make blocks.
        column_power.
    * - 4

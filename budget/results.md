@@ -13,26 +13,26 @@ Every instance draws its own mismatch. A capacitor coefficient is sigma(dC/C) ti
 | cap_mim_m3_1 | 3.0 um square, 19.85 fF | 0.145 % | 0.434 +- 0.015 % um |
 | pfet_01v8_lvt | W 6 L 4, 2 uA | 1.897 mV | 9.29 +- 0.33 mV um |
 | pfet_01v8_lvt | W 3 L 2, 2 uA | 3.737 mV | 9.15 +- 0.32 mV um |
-| nfet_01v8 | W 1 L 0.5, 1 uA | 7.113 mV | 5.03 +- 0.18 mV um |
-| pfet_01v8 | W 2 L 0.5, 1 uA | 5.994 mV | 5.99 +- 0.21 mV um |
+| nfet_01v8 | W 0.42 L 0.5, 0.5 uA | 16.020 mV | 7.34 +- 0.26 mV um |
+| pfet_01v8_lvt | W 4 L 1, 1 uA | 4.737 mV | 9.47 +- 0.34 mV um |
 
-The budget takes the unit at 0.424 % um against the plan's 0.47, and the pair at 9.22 mV um, the mean of both sizes, against the plan's 10.9.
+The budget takes the unit at 0.424 % um against the plan's 0.47, and the pair at 9.31 mV um, the mean of both sizes, against the plan's 10.9.
 
-## Code sigma at count 60, pair 24 um2
+## Code sigma at count 60, pair 20 um2
 
-One LSB is 5.725 mV at the plate. The top-plate parasitics (173 fF on 1949 fF) give a gain error of -8.17 % that both plates share.
+One LSB is 5.777 mV at the plate. The top-plate parasitics (154 fF on 1949 fF) give a gain error of -7.32 % that both plates share.
 
 | term | LSB | basis |
 |---|---|---|
 | capacitor mismatch | 0.0184 | unit A_C of the run, both plates, area law |
 | gradient residue | 0.0005 | assumed gradient on the floor plan, worst of the count-60 patterns |
 | edge error | 0.0016 | assumed edge residue on the floor plan, worst of the count-60 patterns |
-| comparator offset | 0.5466 | pair A_VT of the run, latch A_VT of the run over the assumed latch gain |
-| comparator noise | 0.0409 | estimate from .noise of the comparator_noise bench at tt |
+| comparator offset | 0.6468 | pair A_VT of the run, latch A_VT of the run times the assumed sensitivity at the input |
+| comparator noise | 0.0379 | estimate from .noise of the comparator_noise bench at tt |
 | kt over c | 0.0109 | both plates with their parasitics |
-| plate imbalance | 0.0636 | assumed route and gate imbalance |
+| plate imbalance | 0.0583 | assumed route and gate imbalance |
 | shared attenuation | 0.0000 | common to both plates, cancels in the code |
-| total in quadrature | 0.5522 | |
+| total in quadrature | 0.6509 | |
 
 The gradient term splits into 1.2e-04 LSB from the linear part, which only the single units and the half units keep, and 5.3e-04 LSB from the quadratic part. The capacitor term drawn by Monte Carlo on the floor plan is 0.0184 LSB.
 
@@ -43,24 +43,24 @@ The gradient term splits into 1.2e-04 LSB from the linear part, which only the s
 | capacitor mismatch 3sigma | 0.0538 | Monte Carlo on the floor plan, 99.73 % point of the worst INL |
 | gradient residue | 0.0001 | assumed gradient on the floor plan |
 | edge error | 0.0013 | assumed edge residue on the floor plan |
-| plate imbalance | 0.0018 | nonlinear part of the gate capacitance imbalance |
+| plate imbalance | 0.0016 | nonlinear part of the gate capacitance imbalance |
 | total in quadrature | 0.0538 | |
 
 ## Checks and sizing
 
 | check | figure | limit | result |
 |---|---|---|---|
-| code sigma | 0.552 LSB | 0.8 LSB | pass |
-| code sigma, stretch | 0.552 LSB | 0.5 LSB | FAIL |
+| code sigma | 0.651 LSB | 0.8 LSB | pass |
+| code sigma, stretch | 0.651 LSB | 0.5 LSB | FAIL |
 | INL at typical | 0.054 LSB | 1.0 LSB | pass |
 
 | pair area | code sigma |
 |---|---|
-| 24 um2 | 0.552 LSB |
-| 30 um2 | 0.519 LSB |
-| 8.6 um2, needed for 0.8 LSB | 0.800 LSB |
-| 35.3 um2, needed for 0.5 LSB | 0.500 LSB |
-| 79 um2, the lowest total | 0.455 LSB |
+| 24 um2 | 0.623 LSB |
+| 30 um2 | 0.595 LSB |
+| 10.2 um2, needed for 0.8 LSB | 0.800 LSB |
+| not reachable, needed for 0.5 LSB | 0.500 LSB |
+| 65 um2, the lowest total | 0.553 LSB |
 
 The total is lowest at a finite pair, because a larger pair adds gate capacitance to both plates, which shrinks the LSB and carries its own imbalance.
 
@@ -78,7 +78,8 @@ The array is taken as a 20 x 20 grid at 3.1 um pitch inside the dummy ring, ever
 - gradient_angle_deg = 30
 - bowl_percent_at_100um = 0.1
 - edge_percent = 0.02
-- latch_gain = 8
-- comparator_noise_v = 0.000234
+- latch_sensitivity = 0.015
+- latch_pmos_sensitivity = 0.34
+- comparator_noise_v = 0.000219
 
 The edge residue follows the dummy-filled case of the budget example in Sources of matching error (section 3.6).

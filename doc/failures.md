@@ -47,6 +47,14 @@ products) took 311 s of CPU with `tran 10n` and 281 s with `tran 50n`, with
 the same codes and plate residues within 0.01 mV, so the column decks run
 with `tran 50n` at about 22 s/us.
 
+## Transfer runs over ten minutes
+In the first whole sign-off run with every core busy, column_transfer took
+611 to 641 s at four corners, over the 10 minutes that the plan allows a run,
+and the run took 38 minutes. With reltol 1e-3 in place of 1e-4, column_transfer
+at tt alone took 181 s instead of 340 s, with the same codes and a resolved
+INL of 0.009 LSB instead of 0.001 LSB, far below every limit that reads it.
+Every deck now runs at reltol 1e-3.
+
 ## Search probes void after reset
 The first column_mismatch deck ran one transient a probe with `alterparam`
 and `reset`. The logic in d_cosim does not restart on `reset`, so every probe
@@ -67,13 +75,38 @@ that turns the tail on over about 2 ns, cut the difference during the
 decision to about 0.6 mV, and every code at tt is right.
 
 ## Comparator offset far above the budget
-The first column_mismatch run spread the code error at count 60 over several
-LSB, and five of 30 samples had no code step inside the search bracket. The
-staircase bench comparator_offset gives 16 mV sigma at a 0.35 V input. The
-error budget had taken the offset from the pair's threshold spread alone
-(3 mV at 24 um2). At a low input the pair works at about 1 V of overdrive, so
-its gain before the latch engages is near 1, and the minimum-size latch and
-reset devices (55 mV sigma each for a 0.42 um by 0.15 um nfet) reach the
-input almost undivided. The latch devices were enlarged to 0.5 um2 (nfet) and
-1 um2 (pfet), and the budget now measures them at their drawn size. The
-offset is still far above its share, so code_sigma stays on the pending list.
+The first column_mismatch run spread the code error at count 60 to 1.96 LSB
+sigma, and the staircase bench comparator_offset gave 16 mV sigma at a 0.35 V
+input against the 3 mV that the budget had taken from the pair alone. Gate
+shifts of one device at a time, at tt in a scratch copy, showed why. With a
+W 8 tail switch, dp and dn reach the tail within 1 ns, before the latch pmos
+turn on, so the pair is in triode when the decision is made. One latch pmos
+moved the input by 1.55 mV for each mV at its gate, and the two of them gave
+14.6 mV of the offset.
+
+We recorded these tries (30 samples of comparator_offset at tt unless noted):
+
+| try | offset sigma |
+|---|---|
+| fast clock inverter | 16.6 mV |
+| and reset nfets W 1 L 0.5 | 11.8 mV |
+| and latch devices W 4 L 1 | 12.7 mV |
+| pair at four times the area | 9.5 mV |
+| larger NOR latch | 15.7 mV |
+| weak tail W 0.42 L 4 alone | no decision at a 0.02 V input |
+| hvt latch pmos, or a weak tail alone | worse, by gate-shift sensitivity |
+
+The fix needs both parts at once. The tail is now a current limit (hvt W 1
+L 0.5), so the pair runs near weak inversion, and the latch pmos are lvt
+(W 4 L 1), so they turn on while the pair is still in saturation. The slow
+clock inverter is no longer needed, because the tail itself limits the rate
+at which the plates give up the pair's charge. The latch pmos now move the
+input by 0.34 mV a mV, and comparator_offset gives 3.27 mV sigma. A
+two-stage comparator with a dynamic preamp reached 3.08 mV in a scratch copy
+but gave a wrong decision at ff_hot with a 0.02 V input, so it was not taken.
+
+The offset still depends on the input common mode. A scratch staircase with
+12 seeds gave 9.3 mV at 0.02 V, 6.8 mV at 0.1 V, 2.9 mV at 0.35 V and 1.8 mV
+at 0.75 V, because at a low input the limited tail sits near 0.5 V and the
+pair is back in triode when the latch turns on. Only count 60 has a row, so
+this stands in signoff/pending for the model to carry.
