@@ -22,9 +22,9 @@ xinn2 dn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 
 * A lower gate draws more current, so dn rises first when inp is above inn and its side (lp) wins.
 * The latch pmos are lvt so that they engage while dp and dn are still below the limited tail at
 * 0.02 V input, and the pair is still in saturation when they do.
-xlatp_n ln lp dp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 4 um2, about 1.2 mV of the offset after the pair gain
+xlatp_n ln lp dp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 4 um2, about 1.9 mV of the offset after the pair gain
 xlatp_p lp ln dn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlatn_n ln lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; small, these engage after the decision and add under 0.1 mV
+xlatn_n ln lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; small, these engage after the decision and add about 0.3 mV
 xlatn_p lp ln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RESET TO GROUND

@@ -1,11 +1,13 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and fix.
+Each entry is a failure met while designing, with its cause and fix. Every
+figure comes from a schematic simulation, named in its entry.
 
 ## Comparator tail too small at fs_hot
-The first tail of W 2 um dropped 112 mV at fs_hot with both inputs at 0.75 V,
-because the fast lvt pair draws more current there. A tail of W 4 um drops
-56 mV at fs_hot and under 15 mV at sf_cold and ss_cold.
+In comparator_latch, the first tail of W 2 um dropped 112 mV at fs_hot with
+both inputs at 0.75 V, because the fast lvt pair draws more current there. A
+tail of W 4 um dropped 56 mV at fs_hot and under 15 mV at sf_cold and ss_cold.
+The tail has since become a current limit (see the comparator offset below).
 
 ## Comparator sign check counted every decision wrong
 The latch bench built its sign sequence with `compose ... values -1 1 -1 1 -1`,
@@ -18,8 +20,8 @@ data saved for Noise analysis"). The noise bench runs `save all` before
 `noise`.
 
 ## Reset charge injection near the residue limit
-The first plate reset had an NMOS of W 0.84 um, whose channel charge left a
-residue of 0.45 mV at ff_hot against the 0.6 mV (a tenth of an LSB) allowed.
+In reset_settling, the first plate reset had an NMOS of W 0.84 um, whose
+channel charge left a residue of 0.45 mV at ff_hot against the 0.6 mV (a tenth of an LSB) allowed.
 At W 0.42 um the residue is 0.22 mV and the time constant 6 ns at ss_cold.
 
 ## Driver bench measured nodes it did not save
@@ -27,7 +29,7 @@ The first driver settling deck measured vref and vdd, which its `.save` had
 left out, so every measure failed. The deck saves them now.
 
 ## Budget runs shared one seed
-With one seed in every mismatch deck, the 24 um2 and 6 um2 pair runs drew the
+In `make budget`, with one seed in every mismatch deck, the 24 um2 and 6 um2 pair runs drew the
 same numbers scaled by area and gave 8.49 and 8.50 mV um. Each deck now takes
 the seed plus its index.
 
@@ -53,7 +55,7 @@ In the first whole sign-off run with every core busy, column_transfer took
 and the run took 38 minutes. With reltol 1e-3 in place of 1e-4, column_transfer
 at tt alone took 181 s instead of 340 s, with the same codes and a resolved
 INL of 0.009 LSB instead of 0.001 LSB, far below every limit that reads it.
-Every deck now runs at reltol 1e-3. The whole sign-off run then took 12.5
+Every deck that signoff runs now uses reltol 1e-3. The whole sign-off run then took 12.5
 minutes on 8 cores, and no run took more than 180 s.
 
 ## Search probes void after reset
@@ -65,7 +67,8 @@ with `alter` before the next conversion. In the same deck, `>` in a `let`
 expression was taken as an output redirect; the deck uses `gt` and `ge`.
 
 ## Every code one low on floating plates
-With the first comparator in the column, every code at tt came out one below
+With the first comparator in the column, every code of column_function at tt
+came out one below
 its count, although the comparator bench decided 0.25 LSB right. When the
 comparator fires, the pair's channel charge kicks both floating plates up by
 about 70 mV within 1 ns. The DAC plate, with eight units a driver, has slower
@@ -73,7 +76,8 @@ bottom-plate drivers behind its units than the column plate, so for that
 nanosecond the DAC plate sat 4.4 mV higher and the trial at the count was
 rejected. Inverters of about 1 kOhm in the plate drivers, and a clock inverter
 that turns the tail on over about 2 ns, cut the difference during the
-decision to about 0.6 mV, and every code at tt is right.
+decision to about 0.6 mV, and every code at tt is right. The slow clock
+inverter has since given way to the current-limited tail (see below).
 
 ## Comparator offset far above the budget
 The first column_mismatch run spread the code error at count 60 to 1.96 LSB
@@ -94,7 +98,7 @@ We recorded these tries (30 samples of comparator_offset at tt unless noted):
 | and latch devices W 4 L 1 | 12.7 mV |
 | pair at four times the area | 9.5 mV |
 | larger NOR latch | 15.7 mV |
-| weak tail W 0.42 L 4 alone | no decision at a 0.02 V input |
+| weak tail W 0.42 L 4 alone | no decision at a 0.02 V input in comparator_latch |
 | hvt latch pmos, or a weak tail alone | worse, by gate-shift sensitivity |
 
 The fix needs both parts at once. The tail is now a current limit (hvt W 1
