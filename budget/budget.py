@@ -76,6 +76,7 @@ ASSUMPTIONS = (
 )
 
 CAPACITOR_SIDES_UM = (1.5, 2.1, 3.0)
+PAIR_TAGS = ("lvt24", "lvt6")
 PAIR_DEVICES = (("lvt24", "sky130_fd_pr__pfet_01v8_lvt", 6.0, 4.0, 2e-6),
                 ("lvt6", "sky130_fd_pr__pfet_01v8_lvt", 3.0, 2.0, 2e-6),
                 ("latch", "sky130_fd_pr__nfet_01v8", 0.42, 0.5, 0.5e-6),
@@ -845,11 +846,10 @@ def main(arguments=None):
     measured = measure_coefficients(options.ngspice, str(library), options.section, options.seed,
                                     options.samples, options.work)
     unit = measured["capacitor"][side_tag(parameters.unit_side_um)]
-    pair_tags = [tag for tag, model, *_ in PAIR_DEVICES if "lvt" in model]
     coefficients = {
         "unit_percent_um": unit["coefficient_percent_um"],
         "unit_f": unit["mean_ff"] * 1e-15,
-        "pair_mv_um": float(np.mean([measured["threshold"][tag]["coefficient_mv_um"] for tag in pair_tags])),
+        "pair_mv_um": float(np.mean([measured["threshold"][tag]["coefficient_mv_um"] for tag in PAIR_TAGS])),
         "latch_mv_um": measured["threshold"]["latch"]["coefficient_mv_um"],
         "latch_pmos_mv_um": measured["threshold"]["latch_pmos"]["coefficient_mv_um"],
     }

@@ -16,7 +16,7 @@ Every instance draws its own mismatch. A capacitor coefficient is sigma(dC/C) ti
 | nfet_01v8 | W 0.42 L 0.5, 0.5 uA | 16.020 mV | 7.34 +- 0.26 mV um |
 | pfet_01v8_lvt | W 4 L 1, 1 uA | 4.737 mV | 9.47 +- 0.34 mV um |
 
-The budget takes the unit at 0.424 % um against the plan's 0.47, and the pair at 9.31 mV um, the mean of both sizes, against the plan's 10.9.
+The budget takes the unit at 0.424 % um against the plan's 0.47, and the pair at 9.22 mV um, the mean of both sizes, against the plan's 10.9.
 
 ## Code sigma at count 60, pair 20 um2
 
@@ -27,12 +27,12 @@ One LSB is 5.777 mV at the plate. The top-plate parasitics (154 fF on 1949 fF) g
 | capacitor mismatch | 0.0184 | unit A_C of the run, both plates, area law |
 | gradient residue | 0.0005 | assumed gradient on the floor plan, worst of the count-60 patterns |
 | edge error | 0.0016 | assumed edge residue on the floor plan, worst of the count-60 patterns |
-| comparator offset | 0.6468 | pair A_VT of the run, latch A_VT of the run times the assumed sensitivity at the input |
+| comparator offset | 0.6432 | pair A_VT of the run, latch A_VT of the run times the assumed sensitivity at the input |
 | comparator noise | 0.0379 | estimate from .noise of the comparator_noise bench at tt |
 | kt over c | 0.0109 | both plates with their parasitics |
 | plate imbalance | 0.0583 | assumed route and gate imbalance |
 | shared attenuation | 0.0000 | common to both plates, cancels in the code |
-| total in quadrature | 0.6509 | |
+| total in quadrature | 0.6473 | |
 
 The gradient term splits into 1.2e-04 LSB from the linear part, which only the single units and the half units keep, and 5.3e-04 LSB from the quadratic part. The capacitor term drawn by Monte Carlo on the floor plan is 0.0184 LSB.
 
@@ -50,17 +50,17 @@ The gradient term splits into 1.2e-04 LSB from the linear part, which only the s
 
 | check | figure | limit | result |
 |---|---|---|---|
-| code sigma | 0.651 LSB | 0.8 LSB | pass |
-| code sigma, stretch | 0.651 LSB | 0.5 LSB | FAIL |
+| code sigma | 0.647 LSB | 0.8 LSB | pass |
+| code sigma, stretch | 0.647 LSB | 0.5 LSB | FAIL |
 | INL at typical | 0.054 LSB | 1.0 LSB | pass |
 
 | pair area | code sigma |
 |---|---|
-| 24 um2 | 0.623 LSB |
-| 30 um2 | 0.595 LSB |
-| 10.2 um2, needed for 0.8 LSB | 0.800 LSB |
+| 24 um2 | 0.620 LSB |
+| 30 um2 | 0.593 LSB |
+| 10.0 um2, needed for 0.8 LSB | 0.800 LSB |
 | not reachable, needed for 0.5 LSB | 0.500 LSB |
-| 65 um2, the lowest total | 0.553 LSB |
+| 65 um2, the lowest total | 0.552 LSB |
 
 The total is lowest at a finite pair, because a larger pair adds gate capacitance to both plates, which shrinks the LSB and carries its own imbalance.
 
