@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the
 specification and the plan, and again later from the specification and the
 plan alone. Each row below is a failing case that held, with the fix we carry
 and the bench or run that covers it. Rows 10 to 12 come from the second
-reading.
+reading. Every figure in the table comes from a schematic simulation by the
+bench or run in its last column.
 
 .. list-table::
    :header-rows: 1
