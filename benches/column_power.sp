@@ -12,37 +12,46 @@ tran 50n 20.3u
 * WORKLOAD
 * Every weight is 15. The first 10 us period converts count 60 (act 0x55, alternate
 * rows), the second the full scale, count 120 (act 0xff). measure.py keeps the larger.
-let period_start = 0.25u
-let period = 0
-while period < 2
-  let period_stop = period_start + 10u
-  meas tran supply avg i(vvdd) from=$&period_start to=$&period_stop
-  meas tran reference avg i(vvref) from=$&period_start to=$&period_stop
-  meas tran dac_reference avg i(vtie) from=$&period_start to=$&period_stop
-  meas tran logic avg i(vvlogic) from=$&period_start to=$&period_stop
-  meas tran supply_volts avg v(vdd) from=$&period_start to=$&period_stop
-  meas tran reference_volts avg v(vref_source) from=$&period_start to=$&period_stop
+* Each period has its own measure names, because a failed meas keeps an old value.
+* The last time point is printed as well, because a period cut short still gives
+* an average, and measure.py refuses a run that ended early.
+let reached_us = time[length(time) - 1] * 1e6
+echo "reached_time_us = $&reached_us"
 
-  let vdd_uw = -supply * supply_volts * 1e6
-  let vref_uw = -reference * reference_volts * 1e6
-  let dac_uw = -dac_reference * reference_volts * 1e6
-  let logic_uw = -logic * supply_volts * 1e6
-  let total_uw = vdd_uw + vref_uw
-  if period = 0
-    echo "power_count60_uw = $&total_uw"
-    echo "vdd_count60_uw = $&vdd_uw"
-    echo "vref_count60_uw = $&vref_uw"
-    echo "vref_dac_count60_uw = $&dac_uw"
-    echo "interface_logic_count60_uw = $&logic_uw"
-  else
-    echo "power_count120_uw = $&total_uw"
-    echo "vdd_count120_uw = $&vdd_uw"
-    echo "vref_count120_uw = $&vref_uw"
-    echo "vref_dac_count120_uw = $&dac_uw"
-    echo "interface_logic_count120_uw = $&logic_uw"
-  end
-  let period_start = period_stop
-  let period = period + 1
-end
+* COUNT 60
+meas tran supply_count60 avg i(vvdd) from=0.25u to=10.25u
+meas tran reference_count60 avg i(vvref) from=0.25u to=10.25u
+meas tran dac_reference_count60 avg i(vtie) from=0.25u to=10.25u
+meas tran logic_count60 avg i(vvlogic) from=0.25u to=10.25u
+meas tran supply_volts_count60 avg v(vdd) from=0.25u to=10.25u
+meas tran reference_volts_count60 avg v(vref_source) from=0.25u to=10.25u
+let vdd_count60_uw = -supply_count60 * supply_volts_count60 * 1e6
+let vref_count60_uw = -reference_count60 * reference_volts_count60 * 1e6
+let vref_dac_count60_uw = -dac_reference_count60 * reference_volts_count60 * 1e6
+let interface_logic_count60_uw = -logic_count60 * supply_volts_count60 * 1e6
+let power_count60_uw = vdd_count60_uw + vref_count60_uw
+echo "power_count60_uw = $&power_count60_uw"
+echo "vdd_count60_uw = $&vdd_count60_uw"
+echo "vref_count60_uw = $&vref_count60_uw"
+echo "vref_dac_count60_uw = $&vref_dac_count60_uw"
+echo "interface_logic_count60_uw = $&interface_logic_count60_uw"
+
+* COUNT 120
+meas tran supply_count120 avg i(vvdd) from=10.25u to=20.25u
+meas tran reference_count120 avg i(vvref) from=10.25u to=20.25u
+meas tran dac_reference_count120 avg i(vtie) from=10.25u to=20.25u
+meas tran logic_count120 avg i(vvlogic) from=10.25u to=20.25u
+meas tran supply_volts_count120 avg v(vdd) from=10.25u to=20.25u
+meas tran reference_volts_count120 avg v(vref_source) from=10.25u to=20.25u
+let vdd_count120_uw = -supply_count120 * supply_volts_count120 * 1e6
+let vref_count120_uw = -reference_count120 * reference_volts_count120 * 1e6
+let vref_dac_count120_uw = -dac_reference_count120 * reference_volts_count120 * 1e6
+let interface_logic_count120_uw = -logic_count120 * supply_volts_count120 * 1e6
+let power_count120_uw = vdd_count120_uw + vref_count120_uw
+echo "power_count120_uw = $&power_count120_uw"
+echo "vdd_count120_uw = $&vdd_count120_uw"
+echo "vref_count120_uw = $&vref_count120_uw"
+echo "vref_dac_count120_uw = $&vref_dac_count120_uw"
+echo "interface_logic_count120_uw = $&interface_logic_count120_uw"
 .endc
 .end

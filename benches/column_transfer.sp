@@ -1,4 +1,4 @@
-Solcim column: counts 0 to 120 in steps of 8 at 1 MS/s
+Solcim column: counts 0 to 120 in steps of 8 at 1 MS/s, then counts 7 and 105
 .include $ROOT/benches/column_harness.spice
 .include $ROOT/benches/stimulus/column_transfer.spice
 vtie vref_dac vref 0
@@ -8,7 +8,7 @@ vtie vref_dac vref 0
 
 .control
 set num_threads=1
-tran 50n 16.35u
+tran 50n 18.35u
 wrdata column_transfer.txt v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(xcolumn.col) v(xcolumn.dac)
 .endc
 .end

@@ -71,15 +71,17 @@ def endpoint_inl(counts, levels):
     return float(np.max(np.abs(equations.endpoint_deviation(counts, levels))))
 
 
-def resolved_levels(counts, codes, column_volts, dac_volts):
+def resolved_levels(counts, codes, column_volts, dac_volts, fit=None):
     """Codes resolved below one step by the plate residue after the last decision.
 
     The column plate sits half a unit above its count, so the residue of an exact
-    conversion is half a step and the resolved level equals the count.
+    conversion is half a step and the resolved level equals the count. The first
+    fit conversions set the step, every one of them by default.
     """
     counts = np.asarray(counts, dtype=float)
     column_volts = np.asarray(column_volts, dtype=float)
-    step = (column_volts[-1] - column_volts[0]) / (counts[-1] - counts[0])
+    last = len(counts) - 1 if fit is None else fit - 1
+    step = (column_volts[last] - column_volts[0]) / (counts[last] - counts[0])
     if not step > 0:
         raise MeasurementError(f"column plate does not rise with the count (step {step:g} V)")
     return equations.resolved_level(codes, column_volts, dac_volts, step)
@@ -146,11 +148,17 @@ def transfer_report(folder):
     schedule = stimulus.SCHEDULES["column_transfer"]
     codes, plates = conversion_codes(schedule, folder / "column_transfer.txt")
     counts = [conversion.count for conversion in schedule.conversions]
-    resolved = resolved_levels(counts, codes, plates[:, 0], plates[:, 1])
-    for count, code, level in zip(counts, codes, resolved):
-        print(f"count {count} code {code} resolved {level:.3f}")
-    print(f"inl_lsb = {endpoint_inl(counts, codes):.4f}")
-    print(f"resolved_inl_lsb = {endpoint_inl(counts, resolved):.4f}")
+    sweep = len(schedule.sweep)
+    if schedule.conversions[:sweep] != schedule.sweep:
+        raise MeasurementError("the transfer schedule does not start with its INL sweep")
+
+    # the code checks after the sweep stay out of the fit, and every conversion counts in wrong_codes
+    resolved = resolved_levels(counts, codes, plates[:, 0], plates[:, 1], fit=sweep)
+    for conversion, code, level in zip(schedule.conversions, codes, resolved):
+        label = "" if conversion.in_sweep else "outside the fit: "
+        print(f"{label}count {conversion.count} code {code} resolved {level:.3f}")
+    print(f"inl_lsb = {endpoint_inl(counts[:sweep], codes[:sweep]):.4f}")
+    print(f"resolved_inl_lsb = {endpoint_inl(counts[:sweep], resolved[:sweep]):.4f}")
     print(f"wrong_codes = {sum(code != count for code, count in zip(codes, counts))}")
 
 
@@ -197,8 +205,12 @@ PROBE = re.compile(r"^probe\s+(\S+)\s+(\S+)\s*$")
 
 
 def read_probes(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from error
     probes = []
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         match = PROBE.match(line.strip())
         if match:
             try:
@@ -213,6 +225,7 @@ def search_report(folder, count):
     error = step_error(probes, count)
     print(f"probes = {len(probes)}")
     print(f"code_error_lsb = {error:.4f}")
+    print(f"code_error_sq_lsb2 = {error ** 2:.6f}")
 
 
 def mismatch_report(folder):
@@ -225,6 +238,8 @@ def mismatch_low_report(folder):
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 WORKLOADS = ("count60", "count120")
+POWER_PARTS = ("power", "vdd", "vref", "vref_dac", "interface_logic")
+END_TOLERANCE_US = 1e-6
 
 
 def read_figures(path):
@@ -256,13 +271,20 @@ def parse_figures(text):
     return figures
 
 
-def worst_power(figures):
-    """The larger of the workloads' powers, with its workload."""
+def worst_power(figures, stop):
+    """The larger of the workloads' powers, with its workload, from a run that reached stop seconds."""
+    if "reached_time_us" not in figures:
+        raise MeasurementError("reached_time_us is missing, so the run's end is unknown")
+    # a period cut short averages over what it has, so a run that ends early is refused
+    if figures["reached_time_us"] < stop * 1e6 - END_TOLERANCE_US:
+        raise MeasurementError(f"the run reached {figures['reached_time_us']:g} us of {stop * 1e6:g} us")
+
     powers = {}
     for workload in WORKLOADS:
+        missing = [name for name in (f"{part}_{workload}_uw" for part in POWER_PARTS) if name not in figures]
+        if missing:
+            raise MeasurementError(f"{', '.join(missing)} missing, so the {workload} period has no figures")
         name = f"power_{workload}_uw"
-        if name not in figures:
-            raise MeasurementError(f"{name} is missing")
         if not figures[name] > 0:
             raise MeasurementError(f"{name} = {figures[name]:g}, a power must be positive")
         powers[workload] = figures[name]
@@ -271,7 +293,7 @@ def worst_power(figures):
 
 
 def power_report(folder):
-    power, workload = worst_power(read_figures(folder / "run.log"))
+    power, workload = worst_power(read_figures(folder / "run.log"), stimulus.SCHEDULES["column_power"].stop)
     print(f"power_uw = {power:.4f}")
     print(f"worst_workload_count = {workload.removeprefix('count')}")
 

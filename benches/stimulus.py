@@ -21,6 +21,8 @@ FULL_WEIGHT = 15
 FUNCTION_WEIGHTS = [3, 12, 5, 10, 15, 0, 9, 14]
 FUNCTION_PRODUCTS = [0xFF, 0xA5, 0x5A, 0x3C]
 TOP_PRODUCTS = [0xFF, 0xF7]                        # 120 and 105 (0b1101001) on full weights
+TRANSFER_COUNTS = list(range(0, 121, 8))
+TRANSFER_ODD_COUNTS = [7, 105]                     # odd codes, since the sweep keeps none of DAC bits 0 to 2
 LOW_COUNT_ROWS = [4, 7, 8, 7, 8, 7, 8, 7]
 LOW_COUNT_ACT = 0x01
 USER_FOLDER = "build/column_stimulus"
@@ -31,6 +33,7 @@ class Conversion:
     accept: float          # rising clock edge that accepts start
     act: int
     count: int
+    in_sweep: bool = True  # False for a code check that the INL fit leaves out
 
     @property
     def code_time(self):
@@ -51,6 +54,10 @@ class Schedule:
     clock_stop: float = None
     act_changes: bool = False                      # act moves away from its vector between accepts
     window: tuple = None                           # power integration
+
+    @property
+    def sweep(self):
+        return [conversion for conversion in self.conversions if conversion.in_sweep]
 
     def weights_at(self, time):
         weights = list(self.preset)
@@ -105,7 +112,8 @@ def user_schedule(weights, acts):
 
 def transfer_schedule():
     conversions, writes = [], []
-    for index, count in enumerate(range(0, 121, 8)):
+    counts = [(count, True) for count in TRANSFER_COUNTS] + [(count, False) for count in TRANSFER_ODD_COUNTS]
+    for index, (count, in_sweep) in enumerate(counts):
         accept = 3e-7 + index * CYCLES * PERIOD
         full_rows = min(ROWS - 1, count // 15)
         remainder = count - 15 * full_rows
@@ -114,7 +122,7 @@ def transfer_schedule():
             act |= 1 << (ROWS - 1)
         # row 7 is rewritten in cycle 0, while every activation is low
         writes.append((accept + 5.5e-8, ROWS - 1, remainder))
-        conversions.append(Conversion(accept, act, count))
+        conversions.append(Conversion(accept, act, count, in_sweep))
     preset = [15] * (ROWS - 1) + [0]
     return Schedule("column_transfer", conversions[-1].accept + CYCLES * PERIOD + 5e-8,
                     conversions, preset, writes)

@@ -16,6 +16,7 @@ DICE = 400            # mismatch dice for the code sigma
 OFFSET_PATTERNS = 400
 COUNTS = np.arange(0, 121)
 SIGMA_COUNT = 60
+SWEEP_COUNTS = list(range(0, 121, 8))  # the transfer sweep's INL counts
 
 
 class BenchError(Exception):
@@ -72,6 +73,14 @@ def histograms(model):
     return rows
 
 
+def code_statistics(errors):
+    """Mean, sigma and root mean square of code errors, the last about the ideal code."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise BenchError(f"code errors are not two or more numbers: {errors!r}")
+    return float(np.mean(errors)), float(np.std(errors, ddof=1)), float(np.sqrt(np.mean(errors ** 2)))
+
+
 def code_sigma(model):
     """Code error at every count over mismatch dice, offset included, as the vref_dac search reads it."""
     rng = np.random.default_rng(SEED + 2)
@@ -81,7 +90,7 @@ def code_sigma(model):
     for count in COUNTS:
         weights, act = column.patterns_at(int(count), DICE, rng)
         errors = model.transition_error(weights, act, np.full(DICE, count), dice, offsets)
-        table.append((int(count), float(np.mean(errors)), float(np.std(errors, ddof=1))))
+        table.append((int(count), *code_statistics(errors)))
     return table
 
 
@@ -112,14 +121,15 @@ def model_bench():
     write_csv(folder / "model_linearity.csv", ["count", "resolved_level", "inl_lsb", "dnl_lsb"],
               [(int(count), f"{level:.5f}", f"{deviation:.5f}", f"{step_error:.5f}" if index else "")
                for index, (count, level, deviation, step_error) in enumerate(zip(COUNTS, levels, inl, np.r_[0, dnl]))])
-    write_csv(folder / "model_code_sigma.csv", ["count", "mean_lsb", "sigma_lsb", "sigma_with_noise_estimate_lsb"],
-              [(count, f"{mean:.5f}", f"{spread:.5f}", f"{np.hypot(spread, lsb_noise):.5f}") for count, mean, spread in sigma])
+    write_csv(folder / "model_code_sigma.csv", ["count", "mean_lsb", "sigma_lsb", "sigma_with_noise_estimate_lsb", "rms_lsb"],
+              [(count, f"{mean:.5f}", f"{spread:.5f}", f"{np.hypot(spread, lsb_noise):.5f}", f"{rms:.5f}")
+               for count, mean, spread, rms in sigma])
     write_csv(folder / "model_histograms.csv", ["count", "code", "nominal_column", "mismatch_dice"], histogram)
     write_csv(folder / "model_offset_against_common_mode.csv", ["common_mode_v", "threshold_mv", "sigma_mv"],
               [(cm, f"{1e3 * model.threshold(cm):.3f}", f"{1e3 * np.interp(cm, found.spread_cms, found.spreads):.3f}")
                for cm in found.threshold_cms])
 
-    at_sixty = dict((count, (mean, spread)) for count, mean, spread in sigma)[SIGMA_COUNT]
+    at_sixty = {count: figures for count, *figures in sigma}[SIGMA_COUNT]
     right = sum(nominal for count, code, nominal, _ in histogram if code == count)
     right_dice = sum(dice for count, code, _, dice in histogram if code == count)
     print(f"model unit {found.unit_farads[(2.1, 2.1)] * 1e15:.3f} fF, half {found.unit_farads[(1.44, 1.44)] * 1e15:.3f} fF, "
@@ -139,18 +149,37 @@ def model_bench():
     print(f"dnl_lsb = {np.max(np.abs(dnl)):.4f}")
     print(f"code_mean_lsb = {at_sixty[0]:.4f}")
     print(f"code_sigma_lsb = {at_sixty[1]:.4f}")
+    print(f"code_rms_lsb = {at_sixty[2]:.4f}")
     print(f"code_sigma_with_noise_estimate_lsb = {np.hypot(at_sixty[1], lsb_noise):.4f}")
-    print(f"worst_code_sigma_lsb = {max(spread for _, _, spread in sigma):.4f}")
+    print(f"worst_code_sigma_lsb = {max(spread for _, _, spread, _ in sigma):.4f}")
     print(f"noise_estimate_lsb = {lsb_noise:.4f}")
     print(f"right_codes_percent = {100 * right / (PATTERNS * len(COUNTS)):.2f}")
     print(f"right_codes_mismatch_percent = {100 * right_dice / (PATTERNS * len(COUNTS)):.2f}")
+
+
+def sweep_conversions(counts):
+    """Places of the INL sweep's conversions among those of the transfer run, which may hold others."""
+    places = [place for place, count in enumerate(counts) if count % 8 == 0 and 0 <= count <= 120]
+    if [counts[place] for place in places] != SWEEP_COUNTS:
+        raise BenchError(f"the transfer run does not hold counts 0 to 120 in steps of 8 once each, in order: {list(counts)}")
+    return places
+
+
+def level_difference(model_levels, transistor_levels):
+    """Largest difference of the resolved levels, offset and gain included, in LSB."""
+    model_levels = np.asarray(model_levels, dtype=float)
+    transistor_levels = np.asarray(transistor_levels, dtype=float)
+    if model_levels.shape != transistor_levels.shape or model_levels.ndim != 1 or model_levels.size == 0:
+        raise BenchError(f"levels of {model_levels.shape} and {transistor_levels.shape} cannot be compared")
+    if not (np.all(np.isfinite(model_levels)) and np.all(np.isfinite(transistor_levels))):
+        raise BenchError("a resolved level is not a number")
+    return float(np.max(np.abs(model_levels - transistor_levels)))
 
 
 def agreement_bench():
     header, netlist, folder, temperature_k, vref = environment()
     model = build(header, netlist, folder, vref, temperature_k, statistics=False)
     counts, codes, col, dac = transistors.transfer(header, netlist, folder / "transfer")
-    transistor_levels = transistors.measure.resolved_levels(counts, codes, col, dac)
 
     schedule = transistors.stimulus.SCHEDULES["column_transfer"]
     # each conversion's weights are those written in its own cycle 0
@@ -159,15 +188,26 @@ def agreement_bench():
     if np.any(column.count_of(weights, act) != counts):
         raise BenchError("the model's patterns do not give the sweep's counts")
     model_codes, model_col, model_dac = model.convert(column.column_drive(weights, act, vref))
-    model_levels = transistors.measure.resolved_levels(counts, model_codes, model_col, model_dac)
 
-    transistor_deviation = equations.endpoint_deviation(counts, transistor_levels)
-    model_deviation = equations.endpoint_deviation(counts, model_levels)
-    for count, code, level, model_code, model_level in zip(counts, codes, transistor_levels, model_codes, model_levels):
-        print(f"count {count} transistors {code} {level:.3f} model {model_code} {model_level:.3f}")
+    # levels and INL over the sweep alone, since the step is taken from its ends
+    places = sweep_conversions(counts)
+    sweep = np.array(SWEEP_COUNTS)
+    transistor_levels = transistors.measure.resolved_levels(
+        sweep, np.array(codes)[places], np.array(col)[places], np.array(dac)[places])
+    model_levels = transistors.measure.resolved_levels(sweep, model_codes[places], model_col[places], model_dac[places])
+    transistor_deviation = equations.endpoint_deviation(sweep, transistor_levels)
+    model_deviation = equations.endpoint_deviation(sweep, model_levels)
+
+    levels = dict(zip(places, zip(transistor_levels, model_levels)))
+    for place, (count, code, model_code) in enumerate(zip(counts, codes, model_codes)):
+        if place in levels:
+            print(f"count {count} transistors {code} {levels[place][0]:.3f} model {model_code} {levels[place][1]:.3f}")
+        else:
+            print(f"count {count} transistors {code} model {model_code}")
     print(f"transistor_resolved_inl_lsb = {np.max(np.abs(transistor_deviation)):.4f}")
     print(f"model_resolved_inl_lsb = {np.max(np.abs(model_deviation)):.4f}")
     print(f"inl_difference_lsb = {np.max(np.abs(model_deviation - transistor_deviation)):.4f}")
+    print(f"level_difference_lsb = {level_difference(model_levels, transistor_levels):.4f}")
     print(f"transistor_wrong_codes = {int(np.sum(np.array(codes) != np.array(counts)))}")
     print(f"model_wrong_codes = {int(np.sum(model_codes != np.array(counts)))}")
 

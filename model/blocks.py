@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,8 +21,15 @@ STAIRCASE = 41
 PERIOD = 100e-9
 # Each pass spans 40 steps about the last pass's turn, which it must hold within half its span
 THRESHOLD_STEPS = (10e-3, 0.5e-3)
-SPREAD_STEP = 1e-3
-SPREAD_SAMPLES = 12
+# The spread staircase has the 2 mV steps of the comparator offset bench, and reaches 16 mV
+# either side of the nominal threshold.
+SPREAD_STEP = 2e-3
+SPREAD_STAIRCASE = 17
+SPREAD_SAMPLES = 30       # as many as the column's mismatch run
+# Five samples share a run, and each run draws from a seed of its own. ngspice's setup and load
+# time for a sample grows with the samples in a run, so thirty in one run cost twice as much.
+SPREAD_RUN_SAMPLES = 5
+SIDE_BY_SIDE = 4          # ngspice runs at once, one thread each
 UNIT_SPREAD_SAMPLES = 24
 RUN_MINUTES = 10
 
@@ -100,21 +108,21 @@ def read_columns(path, columns):
 
 # STAIRCASES
 
-def turning_point(time, difference, centre, step):
+def turning_point(time, difference, centre, step, steps=STAIRCASE):
     """The plate difference where the decisions of a staircase turn from low to high.
 
     The first decision follows the latch's power-up state, so it is left out. Near the turn a
     decision can differ from its neighbours, so the turn is placed by the number of low decisions,
     and only the ends of the staircase must be low and high.
     """
-    times = np.arange(STAIRCASE) * PERIOD + PERIOD - 1e-9
+    times = np.arange(steps) * PERIOD + PERIOD - 1e-9
     if times[-1] > time[-1]:
         raise BlockRunError("the staircase run ends before its last decision")
     high = np.interp(times, time, difference)[1:] > 0
     if high[0] or not high[-1]:
         raise BlockRunError(f"the decisions do not turn inside the staircase about {centre * 1e3:.2f} mV")
     lows = int(np.sum(~high))
-    return centre + step * (1 + lows - (STAIRCASE - 1) / 2 - 0.5)
+    return centre + step * (1 + lows - (steps - 1) / 2 - 0.5)
 
 
 # BLOCK RUNS
@@ -199,17 +207,57 @@ def thresholds(header, netlist, folder):
     return np.array(THRESHOLD_CMS), np.array(found)
 
 
+def spread_samples(samples, steps):
+    """The comparator samples of a spread run, and the control block that writes each one's decisions."""
+    outputs = [f"v(xs{index}.outp)-v(xs{index}.outn)" for index in range(1, samples + 1)]
+    nodes = [f"v(xs{index}.outp) v(xs{index}.outn)" for index in range(1, samples + 1)]
+    lines = ["* SAMPLES", *[f"xs{index} srcp srcn clksrc vdd sample" for index in range(1, samples + 1)], ""]
+    lines += [".save " + " ".join(nodes[:4]), *["+ " + " ".join(nodes[start:start + 4]) for start in range(4, samples, 4)]]
+    lines += ["", ".control", "set num_threads=1", f"tran 1n {steps * 100}n",
+              "wrdata comparator_spread.txt " + " ".join(outputs[:4]),
+              *["+ " + " ".join(outputs[start:start + 4]) for start in range(4, samples, 4)], ".endc", ""]
+    return lines
+
+
+def seeded_header(header, offset, folder):
+    """A copy of the corner's header whose seed is the corner's own plus offset."""
+    text = Path(header).read_text()
+    pattern = r"(?im)^(\.options?\b[^\n]*?\bseed\s*=\s*)(\d+)"
+    found = re.findall(pattern, text)
+    if len(found) != 1:
+        raise BlockRunError(f"{header} does not set one seed")
+    seed = int(found[0][1]) + offset
+    path = Path(folder) / f"header_seed_{seed}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(re.sub(pattern, lambda match: f"{match.group(1)}{seed}", text))
+    return path
+
+
 def spreads(header, netlist, folder, cms, centres):
-    found = []
+    """Threshold sigma at each common mode over the same samples, a staircase about the nominal threshold."""
+    runs = -(-SPREAD_SAMPLES // SPREAD_RUN_SAMPLES)
+    headers = [seeded_header(header, run_index, folder / "spread_headers") for run_index in range(runs)]
+    sizes = [min(SPREAD_RUN_SAMPLES, SPREAD_SAMPLES - SPREAD_RUN_SAMPLES * run_index) for run_index in range(runs)]
+    jobs = []
     for cm in SPREAD_CMS:
         centre = float(np.interp(cm, cms, centres))
-        tag = f"spread_{cm:g}".replace(".", "p")
-        run(tag, compose(DECKS / "comparator_spread.sp", header, netlist,
-                         {"cm": cm, "centre": centre, "step": SPREAD_STEP}), folder / tag)
-        time, differences = read_columns(folder / tag / "comparator_spread.txt", SPREAD_SAMPLES)
-        points = [turning_point(time, differences[:, sample], centre, SPREAD_STEP) for sample in range(SPREAD_SAMPLES)]
-        found.append(float(np.std(points, ddof=1)))
-    return np.array(SPREAD_CMS), np.array(found)
+        parameters = {"cm": cm, "centre": centre, "step": SPREAD_STEP, "half": (SPREAD_STAIRCASE - 1) // 2}
+        for run_index, (seeded, size) in enumerate(zip(headers, sizes)):
+            tag = f"spread_{cm:g}_{run_index}".replace(".", "p")
+            text = compose(DECKS / "comparator_spread.sp", seeded, netlist, parameters, spread_samples(size, SPREAD_STAIRCASE))
+            jobs.append((cm, centre, size, tag, text))
+
+    with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
+        futures = [pool.submit(run, tag, text, folder / tag) for _, _, _, tag, text in jobs]
+        for future in futures:
+            future.result()
+
+    points = {cm: [] for cm in SPREAD_CMS}
+    for cm, centre, size, tag, _ in jobs:
+        time, differences = read_columns(folder / tag / "comparator_spread.txt", size)
+        points[cm] += [turning_point(time, differences[:, sample], centre, SPREAD_STEP, SPREAD_STAIRCASE)
+                       for sample in range(size)]
+    return np.array(SPREAD_CMS), np.array([float(np.std(points[cm], ddof=1)) for cm in SPREAD_CMS])
 
 
 def noise(header, netlist, folder):

@@ -1,3 +1,5 @@
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -128,9 +130,44 @@ def test_log_without_probes_fails():
         measure.step_error(measure.read_probes(CASES / "no_probes.log"), 60)
 
 
+def printed_figures(capsys):
+    return measure.parse_figures(capsys.readouterr().out)
+
+
+def test_search_report_prints_the_squared_error(tmp_path, capsys):
+    # the last bracket is 1.0125 kept and 1.01375 rejected, so the step lies at 1.013125
+    (tmp_path / "run.log").write_text((CASES / "mismatch_run.log").read_text())
+    measure.mismatch_report(tmp_path)
+    figures = printed_figures(capsys)
+    assert figures["code_error_lsb"] == pytest.approx(0.2875, abs=1e-4)
+    assert figures["code_error_sq_lsb2"] == pytest.approx(0.08265625, abs=1e-6)
+
+
+@pytest.mark.parametrize("count, error, low, high", [(60, -0.6, 0.92, 1.08), (4, 0.4, 0.75, 1.5),
+                                                     (4, -1.1, 0.75, 1.5)])
+def test_squared_error_keeps_no_sign(tmp_path, capsys, count, error, low, high):
+    probes = probes_for((count + 0.5 + error) / count, count=count, low=low, high=high)
+    (tmp_path / "run.log").write_text("".join(f"probe {scale:.6f} {level}\n" for scale, level in probes))
+    measure.search_report(tmp_path, count)
+    figures = printed_figures(capsys)
+    assert figures["code_error_lsb"] == pytest.approx(error, abs=0.05)
+    assert figures["code_error_sq_lsb2"] == pytest.approx(figures["code_error_lsb"] ** 2, abs=1e-4)
+    assert figures["code_error_sq_lsb2"] == pytest.approx(error ** 2, abs=0.12)
+
+
+@pytest.mark.parametrize("log", ["mismatch_garbled.log", "no_probes.log", None])
+def test_search_report_without_a_readable_search_fails(tmp_path, capsys, log):
+    if log:
+        (tmp_path / "run.log").write_text((CASES / log).read_text())
+    with pytest.raises(measure.MeasurementError):
+        measure.mismatch_report(tmp_path)
+    assert "code_error_sq_lsb2" not in capsys.readouterr().out
+
+
 # WAVEFORMS
 
-def write_codes(path, schedule, codes, done=1.0):
+def write_codes(path, schedule, codes, done=1.0, plates=None):
+    """plates: (column, DAC) volts held through each conversion's last cycle, 0.3 V by default."""
     time = np.linspace(0, schedule.stop, 20001)
     columns = []
     for bit in range(measure.CODE_BITS - 1, -1, -1):
@@ -140,8 +177,12 @@ def write_codes(path, schedule, codes, done=1.0):
             level[window] = code >> bit & 1
         columns.append(level)
     columns.append(np.full_like(time, done))
-    columns.append(np.full_like(time, 0.3))
-    columns.append(np.full_like(time, 0.3))
+    for plate in range(2):
+        level = np.full_like(time, 0.3)
+        for conversion, volts in zip(schedule.conversions, plates or []):
+            last_cycle = (time > conversion.accept + 9 * stimulus.PERIOD) & (time < conversion.accept + 10 * stimulus.PERIOD)
+            level[last_cycle] = volts[plate]
+        columns.append(level)
     rows = np.column_stack([value for column in columns for value in (time, column)])
     np.savetxt(path, rows)
 
@@ -159,6 +200,66 @@ def test_low_done_fails(tmp_path):
     write_codes(tmp_path / "codes.txt", schedule, [0] * len(schedule.conversions), done=0.0)
     with pytest.raises(measure.MeasurementError):
         measure.conversion_codes(schedule, tmp_path / "codes.txt")
+
+
+STEP_VOLTS = 5.6e-3
+
+
+def write_transfer(folder, codes=None, residues=None):
+    """A transfer run whose codes and residues (in LSB above an exact conversion) are given by count."""
+    schedule = stimulus.SCHEDULES["column_transfer"]
+    counts = [conversion.count for conversion in schedule.conversions]
+    found = [(codes or {}).get(count, count) for count in counts]
+    plates = [((count + 0.5 + (residues or {}).get(count, 0.0)) * STEP_VOLTS, code * STEP_VOLTS)
+              for count, code in zip(counts, found)]
+    write_codes(folder / "column_transfer.txt", schedule, found, plates=plates)
+
+
+def test_exact_transfer_has_no_inl_and_no_wrong_code(tmp_path, capsys):
+    write_transfer(tmp_path)
+    measure.transfer_report(tmp_path)
+    figures = printed_figures(capsys)
+    assert figures["inl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["resolved_inl_lsb"] == pytest.approx(0, abs=1e-3)
+    assert figures["wrong_codes"] == 0
+
+
+@pytest.mark.parametrize("codes, wrong", [({7: 6}, 1), ({105: 104}, 1), ({7: 0, 105: 127}, 2)])
+def test_odd_counts_are_wrong_codes_outside_the_inl(tmp_path, capsys, codes, wrong):
+    write_transfer(tmp_path, codes=codes)
+    measure.transfer_report(tmp_path)
+    figures = printed_figures(capsys)
+    assert figures["wrong_codes"] == wrong
+    assert figures["inl_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("codes, inl, wrong", [({56: 57}, 1.0, 1), ({56: 57, 7: 8}, 1.0, 2),
+                                               ({48: 46, 105: 106}, 2.0, 2)])
+def test_sweep_codes_set_the_inl(tmp_path, capsys, codes, inl, wrong):
+    write_transfer(tmp_path, codes=codes)
+    measure.transfer_report(tmp_path)
+    figures = printed_figures(capsys)
+    assert figures["inl_lsb"] == pytest.approx(inl, abs=1e-9)
+    assert figures["wrong_codes"] == wrong
+
+
+@pytest.mark.parametrize("sweep, odd", [(0.3, -0.6), (-0.3, 0.6)])
+def test_odd_residues_stay_out_of_the_resolved_inl(tmp_path, capsys, sweep, odd):
+    write_transfer(tmp_path, residues={64: sweep, 7: odd, 105: odd})
+    measure.transfer_report(tmp_path)
+    out = capsys.readouterr().out
+    assert measure.parse_figures(out)["resolved_inl_lsb"] == pytest.approx(abs(sweep), abs=1e-3)
+    assert f"\noutside the fit: count 7 code 7 resolved {7 + odd:.3f}\n" in out
+    assert f"\ncount 64 code 64 resolved {64 + sweep:.3f}\n" in out
+
+
+def test_transfer_cut_before_its_odd_counts_fails(tmp_path):
+    write_transfer(tmp_path)
+    rows = np.loadtxt(tmp_path / "column_transfer.txt")
+    end = stimulus.SCHEDULES["column_transfer"].sweep[-1].accept + stimulus.CYCLES * stimulus.PERIOD
+    np.savetxt(tmp_path / "column_transfer.txt", rows[rows[:, 0] < end])
+    with pytest.raises(measure.MeasurementError):
+        measure.transfer_report(tmp_path)
 
 
 def test_bit_between_levels_fails():
@@ -187,10 +288,32 @@ def test_sample_outside_the_run_fails():
 
 def test_transfer_counts_follow_the_written_weights():
     schedule = stimulus.SCHEDULES["column_transfer"]
-    assert [c.count for c in schedule.conversions] == list(range(0, 121, 8))
+    assert [c.count for c in schedule.sweep] == list(range(0, 121, 8))
+    assert [c.count for c in schedule.conversions] == list(range(0, 121, 8)) + [7, 105]
+    assert schedule.conversions[:len(schedule.sweep)] == schedule.sweep
     for conversion in schedule.conversions:
         weights = schedule.weights_at(conversion.accept + 2 * stimulus.PERIOD)
         assert stimulus.count_of(weights, conversion.act) == conversion.count
+
+
+def test_transfer_odd_counts_set_the_low_dac_bits():
+    schedule = stimulus.SCHEDULES["column_transfer"]
+    odd = [conversion.count for conversion in schedule.conversions if not conversion.in_sweep]
+    assert all(count % 8 == 0 for count in (conversion.count for conversion in schedule.sweep))
+    for bit in range(3):
+        assert any(count >> bit & 1 for count in odd)
+
+
+def deck_stop(name):
+    text = (Path(__file__).parents[1] / "benches" / f"{name}.sp").read_text()
+    stops = re.findall(r"(?m)^tran 50n (\S+)u$", text)
+    assert len(stops) == 1
+    return float(stops[0]) * 1e-6
+
+
+@pytest.mark.parametrize("name", ["column_transfer", "column_power"])
+def test_deck_runs_to_the_end_of_its_schedule(name):
+    assert deck_stop(name) == pytest.approx(stimulus.SCHEDULES[name].stop, abs=1e-12)
 
 
 def test_function_reads_every_row_alone():
@@ -246,9 +369,15 @@ def test_low_count_search_finds_the_step(error):
 
 # POWER
 
-def power_log(path, count60, count120, extra=""):
-    path.write_text(f"Circuit: column power\npower_count60_uw = {count60}\nvdd_count60_uw = 0.5\n"
-                    f"power_count120_uw = {count120}\nvdd_count120_uw = 0.4\n{extra}")
+POWER_STOP = stimulus.SCHEDULES["column_power"].stop
+
+
+def power_log(path, count60, count120, extra="", reached="20.3"):
+    lines = [f"reached_time_us = {reached}"] if reached is not None else []
+    for workload, power in (("count60", count60), ("count120", count120)):
+        lines += [f"power_{workload}_uw = {power}", f"vdd_{workload}_uw = 0.5", f"vref_{workload}_uw = 0.3",
+                  f"vref_dac_{workload}_uw = 0.1", f"interface_logic_{workload}_uw = 0.08"]
+    path.write_text("Circuit: column power\n" + "\n".join(lines) + "\n" + extra)
     return path
 
 
@@ -256,7 +385,7 @@ def power_log(path, count60, count120, extra=""):
     (0.862, 0.773, 0.862, "count60"), (0.773, 0.862, 0.862, "count120")])
 def test_power_keeps_the_larger_workload(tmp_path, count60, count120, worst, workload):
     figures = measure.read_figures(power_log(tmp_path / "run.log", count60, count120))
-    assert measure.worst_power(figures) == (pytest.approx(worst), workload)
+    assert measure.worst_power(figures, POWER_STOP) == (pytest.approx(worst), workload)
 
 
 def test_power_report_prints_the_larger(tmp_path, capsys):
@@ -265,8 +394,39 @@ def test_power_report_prints_the_larger(tmp_path, capsys):
     assert "power_uw = 0.8620" in capsys.readouterr().out
 
 
+def test_power_from_a_full_run_gives_the_larger_workload(tmp_path, capsys):
+    shutil.copy(CASES / "power_run.log", tmp_path / "run.log")
+    measure.power_report(tmp_path)
+    figures = printed_figures(capsys)
+    assert figures["power_uw"] == pytest.approx(0.9479)
+    assert figures["worst_workload_count"] == 60
+
+
+def test_power_from_a_run_cut_short_fails(tmp_path, capsys):
+    # the full-scale period holds figures, averaged over the part of it that ran, and the larger
+    shutil.copy(CASES / "power_truncated.log", tmp_path / "run.log")
+    with pytest.raises(measure.MeasurementError, match="reached"):
+        measure.power_report(tmp_path)
+    assert "power_uw" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("reached", [None, "20.2", "10.25", "x"])
+def test_power_without_its_end_time_fails(tmp_path, reached):
+    with pytest.raises(measure.MeasurementError):
+        measure.power_report(power_log(tmp_path / "run.log", 0.8, 0.7, reached=reached).parent)
+
+
+@pytest.mark.parametrize("workload", ["count60", "count120"])
+@pytest.mark.parametrize("part", measure.POWER_PARTS)
+def test_power_with_a_period_figure_missing_fails(tmp_path, workload, part):
+    path = power_log(tmp_path / "run.log", 0.8, 0.7)
+    path.write_text(re.sub(rf"(?m)^{part}_{workload}_uw = .*\n", "", path.read_text()))
+    with pytest.raises(measure.MeasurementError, match=workload):
+        measure.power_report(tmp_path)
+
+
 def test_power_with_a_workload_missing_fails(tmp_path):
-    (tmp_path / "run.log").write_text("power_count60_uw = 0.8\n")
+    (tmp_path / "run.log").write_text("reached_time_us = 20.3\npower_count60_uw = 0.8\n")
     with pytest.raises(measure.MeasurementError):
         measure.power_report(tmp_path)
 
@@ -274,7 +434,7 @@ def test_power_with_a_workload_missing_fails(tmp_path):
 @pytest.mark.parametrize("value", ["nan", "0.8x", "-0.8", "0"])
 def test_power_garbled_or_not_positive_fails(tmp_path, value):
     with pytest.raises(measure.MeasurementError):
-        measure.worst_power(measure.read_figures(power_log(tmp_path / "run.log", value, 0.7)))
+        measure.worst_power(measure.read_figures(power_log(tmp_path / "run.log", value, 0.7)), POWER_STOP)
 
 
 def test_figure_printed_twice_fails(tmp_path):
@@ -285,6 +445,21 @@ def test_figure_printed_twice_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(measure.MeasurementError):
         measure.power_report(tmp_path)
+
+
+def test_power_deck_measures_each_period_under_its_own_names():
+    text = (Path(__file__).parents[1] / "benches" / "column_power.sp").read_text()
+    measures = re.findall(r"(?m)^meas tran (\w+) avg \S+ from=(\S+)u to=(\S+)u$", text)
+    names = [name for name, _, _ in measures]
+    assert len(names) == 12 and len(set(names)) == 12
+    assert "while" not in text
+    start, stop = stimulus.SCHEDULES["column_power"].window
+    for workload, period in (("count60", (start, start + 1e-5)), ("count120", (start + 1e-5, stop))):
+        windows = [(float(low) * 1e-6, float(high) * 1e-6) for name, low, high in measures if name.endswith(workload)]
+        assert windows == [pytest.approx(period, abs=1e-12)] * 6
+        for part in measure.POWER_PARTS:
+            assert f'echo "{part}_{workload}_uw = $&{part}_{workload}_uw"' in text
+    assert 'echo "reached_time_us = $&reached_us"' in text
 
 
 # USER RUN

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "budget"))
 
 import budget  # noqa: E402
-from model import blocks, column, equations, extracted  # noqa: E402
+from model import bench, blocks, column, equations, extracted  # noqa: E402
 
 UNIT = (2.1, 2.1)
 HALF = (1.44, 1.44)
@@ -133,10 +133,43 @@ def test_a_staircase_turns_where_its_decisions_do():
     assert blocks.turning_point(time, difference, 0.0, 1e-3) == pytest.approx(3.5e-3)
 
 
+def test_a_shorter_staircase_turns_about_its_own_middle():
+    time = np.linspace(0, 2.6e-6, 2601)
+    # 25 decisions, the first 14 low
+    difference = np.where(time < 14 * 100e-9 + 50e-9, -1.0, 1.0)
+    assert blocks.turning_point(time, difference, 2e-3, 1e-3, steps=25) == pytest.approx(3.5e-3)
+
+
 def test_a_staircase_that_never_turns_fails():
     time = np.linspace(0, 4.2e-6, 4201)
     with pytest.raises(blocks.BlockRunError):
         blocks.turning_point(time, -np.ones_like(time), 0.0, 1e-3)
+
+
+def test_a_spread_run_writes_every_sample():
+    lines = blocks.spread_samples(6, 41)
+    instances = [line for line in lines if line.startswith("xs")]
+    control = " ".join(lines[lines.index(".control"):])
+    assert instances == [f"xs{index} srcp srcn clksrc vdd sample" for index in range(1, 7)]
+    assert [f"v(xs{index}.outp)-v(xs{index}.outn)" in control for index in range(1, 8)] == [True] * 6 + [False]
+    assert "tran 1n 4100n" in lines and "set num_threads=1" in lines
+    assert blocks.SPREAD_SAMPLES == 30
+
+
+def test_a_spread_run_draws_from_its_own_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param mc_mm_switch=0\n.option seed=3 reltol=1e-3\n.temp 27\n")
+    copy = blocks.seeded_header(header, 4, tmp_path / "headers")
+    assert copy.read_text() == "* tt\n.param mc_mm_switch=0\n.option seed=7 reltol=1e-3\n.temp 27\n"
+    assert blocks.seeded_header(header, 0, tmp_path / "headers").read_text() == header.read_text()
+
+
+@pytest.mark.parametrize("text", ["* tt\n.option reltol=1e-3\n", ".option seed=1\n.option seed=2\n", ".option seed=x\n"])
+def test_a_header_without_one_seed_fails(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(blocks.BlockRunError):
+        blocks.seeded_header(header, 1, tmp_path)
 
 
 def test_the_extracted_array_is_read_unit_by_unit(tmp_path):
@@ -165,3 +198,51 @@ def test_a_missing_or_garbled_array_fails(tmp_path, body):
 def test_no_netlist_fails(tmp_path):
     with pytest.raises(extracted.NetlistError):
         extracted.read_array(tmp_path / "missing.spice")
+
+
+# FIGURES OF THE BENCHES
+
+def test_code_statistics_keep_the_offset_in_the_rms():
+    mean, sigma, rms = bench.code_statistics([0.5, 1.5])
+    assert (mean, sigma, rms) == pytest.approx((1.0, np.sqrt(0.5), np.sqrt(1.25)))
+    assert bench.code_statistics([-0.3] * 4) == pytest.approx((-0.3, 0.0, 0.3))
+
+
+@pytest.mark.parametrize("errors", [[], [0.2], [0.1, np.nan], [[0.1, 0.2], [0.3, 0.4]]])
+def test_too_few_or_garbled_code_errors_fail(errors):
+    with pytest.raises(bench.BenchError):
+        bench.code_statistics(errors)
+
+
+def test_an_offset_of_the_levels_is_their_difference():
+    levels = np.arange(0.0, 121.0, 8.0)
+    assert bench.level_difference(levels + 0.25, levels) == pytest.approx(0.25)
+    # a gain error of 0.1 % reaches 0.12 LSB at count 120, where the endpoint fit would hide it
+    assert bench.level_difference(levels * 1.001, levels) == pytest.approx(0.12)
+
+
+def test_the_level_difference_is_the_worst_in_either_order():
+    first = np.array([0.2, 0.0, 0.0])
+    second = np.array([0.0, 0.0, 0.5])
+    assert bench.level_difference(first, second) == pytest.approx(0.5)
+    assert bench.level_difference(second, first) == pytest.approx(0.5)
+    assert bench.level_difference(first, -second) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("first, second", [([0.0, 8.0], [0.0, 8.0, 16.0]), ([], []), (None, [0.0]),
+                                           ([0.0, np.nan], [0.0, 8.0]), ([[0.0]], [[0.0]])])
+def test_levels_that_cannot_be_compared_fail(first, second):
+    with pytest.raises(bench.BenchError):
+        bench.level_difference(first, second)
+
+
+def test_the_sweep_keeps_its_inl_counts_among_others():
+    sweep = list(range(0, 121, 8))
+    assert bench.sweep_conversions(sweep + [7, 105]) == list(range(16))
+    assert bench.sweep_conversions([7] + sweep + [105]) == list(range(1, 17))
+
+
+@pytest.mark.parametrize("counts", [list(range(0, 113, 8)), list(range(0, 121, 8)) + [16], list(range(120, -1, -8)), []])
+def test_a_sweep_without_its_inl_counts_once_in_order_fails(counts):
+    with pytest.raises(bench.BenchError):
+        bench.sweep_conversions(counts)

@@ -1,15 +1,16 @@
-comparator thresholds of twelve mismatch samples from one staircase, at the common mode cm
+comparator thresholds of mismatch samples from one staircase, at the common mode cm
 
 * The kit draws a mismatch for every device instance from the fixed seed of the run.
 .param mc_mm_switch=1
-.param cm=0.35 centre=0 step=1m
+.param cm=0.35 centre=0 step=2m half=8
 
 * SUPPLY
 vsup vdd 0 {vdd}
 
 * PLATES AND CLOCK
-bstair_p srcp 0 v = {cm} + 0.5*({centre} + {step}*(floor(time/100n) - 20))
-bstair_n srcn 0 v = {cm} - 0.5*({centre} + {step}*(floor(time/100n) - 20))
+* The difference rises by step each cycle, from centre - half*step to centre + half*step.
+bstair_p srcp 0 v = {cm} + 0.5*({centre} + {step}*(floor(time/100n) - {half}))
+bstair_n srcn 0 v = {cm} - 0.5*({centre} + {step}*(floor(time/100n) - {half}))
 vclk clksrc 0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 
 * ONE SAMPLE
@@ -28,32 +29,5 @@ xln_n loadn outn 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1
 cwire_p outp 0 2f
 cwire_n outn 0 2f
 .ends
-
-* SAMPLES
-xs1 srcp srcn clksrc vdd sample
-xs2 srcp srcn clksrc vdd sample
-xs3 srcp srcn clksrc vdd sample
-xs4 srcp srcn clksrc vdd sample
-xs5 srcp srcn clksrc vdd sample
-xs6 srcp srcn clksrc vdd sample
-xs7 srcp srcn clksrc vdd sample
-xs8 srcp srcn clksrc vdd sample
-xs9 srcp srcn clksrc vdd sample
-xs10 srcp srcn clksrc vdd sample
-xs11 srcp srcn clksrc vdd sample
-xs12 srcp srcn clksrc vdd sample
-
-.save v(xs1.outp) v(xs1.outn) v(xs2.outp) v(xs2.outn) v(xs3.outp) v(xs3.outn) v(xs4.outp) v(xs4.outn)
-.save v(xs5.outp) v(xs5.outn) v(xs6.outp) v(xs6.outn) v(xs7.outp) v(xs7.outn) v(xs8.outp) v(xs8.outn)
-.save v(xs9.outp) v(xs9.outn) v(xs10.outp) v(xs10.outn) v(xs11.outp) v(xs11.outn) v(xs12.outp) v(xs12.outn)
-
-.control
-set num_threads=1
-tran 1n 4100n
-wrdata comparator_spread.txt v(xs1.outp)-v(xs1.outn) v(xs2.outp)-v(xs2.outn) v(xs3.outp)-v(xs3.outn)
-+ v(xs4.outp)-v(xs4.outn) v(xs5.outp)-v(xs5.outn) v(xs6.outp)-v(xs6.outn) v(xs7.outp)-v(xs7.outn)
-+ v(xs8.outp)-v(xs8.outn) v(xs9.outp)-v(xs9.outn) v(xs10.outp)-v(xs10.outn) v(xs11.outp)-v(xs11.outn)
-+ v(xs12.outp)-v(xs12.outn)
-.endc
 
 .end

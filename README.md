@@ -138,7 +138,13 @@ scipy, matplotlib, pytest and the klayout package.
 
 ## Use
 
-On a fresh machine two commands do all set-up:
+On a fresh machine two commands do all set-up. Before anything else, each
+builds a Python environment under build/venv from the pinned versions in
+requirements.txt, with the first python3 on PATH (3.11 or later, and on
+Debian the python3-venv package). This takes about 20 s and is repeated only
+when requirements.txt changes. Every Python step runs in it, the sign-off
+benches included, and `HOST_PYTHON=/path/to/python3` builds it from another
+interpreter.
 
 | command | what it does |
 |---|---|
@@ -156,7 +162,7 @@ Other targets, outside CI:
 
 | target | what it does |
 |---|---|
-| `make layout` | draws the array into build/gds with KLayout's Python module (`PYTHON_EXE`, or python3 where it has klayout) |
+| `make layout` | draws the array into build/gds with KLayout's Python module (the environment's python3, or `PYTHON_EXE` where that is set) |
 | `make synth` | synthesises the logic to kit cells and writes the transistor-level netlist that the standby bench runs |
 | `make flow` | the stock OpenROAD flow on the logic, printing its routing violations, slack and power (about a minute) |
 | `make plots` | the datasheet's plots from the last sign-off run under build/signoff |
