@@ -10,6 +10,8 @@ ROW_WEIGHT = 2 ** BITS - 1
 COUNTS = list(range(0, ROWS * ROW_WEIGHT + 1, 8))
 COLUMN_NETS = [f"bcol{index}" for index in range(ROWS * BITS)] + ["half"]
 DAC_NETS = [f"bdac{bit}" for bit in range(DAC_BITS)]
+UNITS = {**{f"bcol{index}": 2 ** (index % BITS) for index in range(ROWS * BITS)}, "half": 0.5,
+         **{f"bdac{bit}": 2 ** bit for bit in range(DAC_BITS)}}
 
 # After the sweep, one quiet step and then each bottom net alone, so that the
 # charge a net puts on the other plate can be read.

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import array_stimulus  # noqa: E402
 import stimulus  # noqa: E402
-from model import equations  # noqa: E402
+from model import equations, extracted  # noqa: E402
 
 CODE_BITS = 7
 LOGIC_LOW = 0.2
@@ -162,25 +162,78 @@ def transfer_report(folder):
     print(f"wrong_codes = {sum(code != count for code, count in zip(codes, counts))}")
 
 
-def cross_coupling(probes, step):
-    """Charge each bottom net alone puts on the other plate, in LSB.
+def probe_rises(probes):
+    """Rise of its own plate and of the other plate, in volts, for each net of PROBES alone.
 
-    probes: plate voltages (column, DAC) at the quiet step and then at each net
-    of PROBES alone, in order; step: volts a count. The plates couple to each
-    other too, which carries a fixed share of a plate's own rise to the other
-    and cancels in a conversion, where the plates sit within an LSB. That share
-    is the median over all nets and is taken out, so what is left is the
-    net's own coupling.
+    probes: plate voltages (column, DAC) at the quiet step and then at each net alone, in order.
     """
     quiet = probes[0]
-    rises = []
+    rises = {}
     for net, plates in zip(array_stimulus.PROBES[1:], probes[1:]):
         own, other = (0, 1) if net in array_stimulus.COLUMN_NETS else (1, 0)
-        rises.append(((plates[own] - quiet[own]) / step, (plates[other] - quiet[other]) / step))
-    if min(own for own, _ in rises) <= 0:
+        rises[net] = (plates[own] - quiet[own], plates[other] - quiet[other])
+    if min(own for own, _ in rises.values()) <= 0:
         raise MeasurementError("a probed net did not lift its own plate")
-    share = float(np.median([other / own for own, other in rises]))
-    return {net: other - share * own for net, (own, other) in zip(array_stimulus.PROBES[1:], rises)}
+    return rises
+
+
+def group_weights(rises):
+    """Each net's weight in units of its own plate: its rise over the plate's rise a unit.
+
+    A plate's rise a unit is the sum of its nets' rises over the units that they hold, so a
+    gain common to one plate leaves every weight of that plate at its units.
+    """
+    weights = {}
+    for nets in (array_stimulus.COLUMN_NETS, array_stimulus.DAC_NETS):
+        unit = sum(rises[net][0] for net in nets) / sum(array_stimulus.UNITS[net] for net in nets)
+        for net in nets:
+            weights[net] = rises[net][0] / unit
+    return weights
+
+
+# The kit's MIM at typical, ca (w + dw)(l + dw). The shares below need the plate
+# totals only to a few percent, which the capacitance corners and the comparator's
+# load stay within.
+MIM_FARADS_PER_UM2 = 2e-15
+MIM_DW_UM = 0.15
+
+
+def mutual_shares(netlist):
+    """Share of each plate's rise that the plate-to-plate capacitance carries to the other plate.
+
+    Taken from the extracted netlist: the capacitance between the plates over the total of
+    the plate that it lifts.
+    """
+    try:
+        array = extracted.read_array(netlist)
+    except extracted.NetlistError as error:
+        raise MeasurementError(f"{netlist}: {error}") from error
+    totals = {"col": 0.0, "dac": 0.0}
+    for (top, bottom, width, length), number in array.units.items():
+        if top in totals and bottom != top:
+            totals[top] += number * MIM_FARADS_PER_UM2 * (width + MIM_DW_UM) * (length + MIM_DW_UM)
+    for pair, farads in array.wiring.items():
+        for plate in totals:
+            if plate in pair:
+                totals[plate] += farads
+    mutual = array.wiring.get(("col", "dac"), 0.0)
+    if not min(totals.values()) > 0 or mutual < 0:
+        raise MeasurementError(f"{netlist}: a plate without capacitance, or a negative one between the plates")
+    return {"col": mutual / totals["dac"], "dac": mutual / totals["col"]}
+
+
+def cross_coupling(rises, step, shares):
+    """Charge each bottom net alone puts on the other plate, in LSB.
+
+    rises: from probe_rises; step: volts a count; shares: from mutual_shares. The
+    plate-to-plate capacitance carries its share of a plate's own rise to the other,
+    which cancels in a conversion, where the plates sit within an LSB, so it is taken out.
+    """
+    coupling = {}
+    for net, (own, other) in rises.items():
+        plate = "col" if net in array_stimulus.COLUMN_NETS else "dac"
+        coupling[net] = (other - shares[plate] * own) / step
+    return coupling
 
 
 def array_report(folder):
@@ -192,10 +245,20 @@ def array_report(folder):
     for count, level in zip(counts, resolved):
         print(f"count {count} level {level:.3f}")
     print(f"inl_lsb = {endpoint_inl(counts, resolved):.4f}")
+    print(f"array_level_error_lsb = {equations.worst_magnitude(resolved - np.asarray(counts)):.4f}")
 
     probes = np.array([sample(time, plates, at) for at in array_stimulus.probe_times()])
+    rises = probe_rises(probes)
+    weights = group_weights(rises)
+    for net, weight in weights.items():
+        print(f"weight {net} {weight:.4f} units of {array_stimulus.UNITS[net]:g}")
+    errors = {net: weight - array_stimulus.UNITS[net] for net, weight in weights.items()}
+    worst = max(errors, key=lambda net: abs(errors[net]))
+    print(f"worst group weight: {worst} {errors[worst]:+.4f} units")
+    print(f"array_weight_error_units = {abs(errors[worst]):.4f}")
+
     step = (levels[-1, 1] - levels[0, 1]) / (counts[-1] - counts[0])
-    coupling = cross_coupling(probes, step)
+    coupling = cross_coupling(rises, step, mutual_shares(folder / "cells.spice"))
     worst = max(coupling, key=lambda net: abs(coupling[net]))
     print(f"worst coupling to the other plate: {worst} {coupling[worst]:+.4f} LSB")
     print(f"cross_coupling_lsb = {abs(coupling[worst]):.4f}")
@@ -226,6 +289,8 @@ def search_report(folder, count):
     print(f"probes = {len(probes)}")
     print(f"code_error_lsb = {error:.4f}")
     print(f"code_error_sq_lsb2 = {error ** 2:.6f}")
+    # The column plate sits half a unit above the count, so the code is right within half an LSB.
+    print(f"right_code = {int(-0.5 <= error < 0.5)}")
 
 
 def mismatch_report(folder):

@@ -7,11 +7,11 @@ from pathlib import Path
 import klayout.db as db
 
 CAPM = (89, 44)
-CONDUCTORS = {"met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20), "met5": (72, 20)}
-CUTS = {"via1": ((68, 44), "met1", "met2"), "via2": ((69, 44), "met2", "met3"), "via4": ((71, 44), "met4", "met5")}
+CONDUCTORS = {"li": (67, 20), "met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20), "met5": (72, 20)}
+CUTS = {"mcon": ((67, 44), "li", "met1"), "via1": ((68, 44), "met1", "met2"), "via2": ((69, 44), "met2", "met3"), "via4": ((71, 44), "met4", "met5")}
 VIA2 = (69, 44)
 VIA3 = (70, 44)
-TEXTS = {"met1": [(68, 5), (68, 16)], "met2": [(69, 5), (69, 16)], "met3": [(70, 5), (70, 16)],
+TEXTS = {"li": [(67, 5), (67, 16)], "met1": [(68, 5), (68, 16)], "met2": [(69, 5), (69, 16)], "met3": [(70, 5), (70, 16)],
          "met4": [(71, 5), (71, 16)], "met5": [(72, 5), (72, 16)]}
 PLATES = ("col", "dac")
 TOLERANCE = 1  # dbu

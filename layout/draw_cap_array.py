@@ -38,21 +38,39 @@ CONTACT_MARGIN = 200  # via3 array to capm edge, Magic's mimcc needs 0.14 um
 CUT_PITCH = 400
 VIA1_CUT = 150
 VIA4_CUT = 800
-TRACK = 260
-TRACK_PITCH = 400
+BUS = 260
+BUS_PITCH = 400
 TRUNK = 1200
 ROUTE = 1000
 JUMPER = 1600         # met5 minimum width
-STRAP_END = 300
+STRAP_END = 800       # strap past the last capm, as far as the other trunk allows
 JUMPER_LANDING = 1500  # strap past the capm edge where a via4 lands
 PIN = 600
+PLATE_TRIM = 10000    # DAC plate trim, set by array_transfer's level at count 120
+TRIM_WIDTH = PITCH - UNIT - 2 * 300  # met4 spacing to the straps on both sides
 
 # Offsets above a unit's capm row edge (unit centre + UNIT / 2)
 TAB_VIA = 240         # via2 and tie via3, 0.14 um clear of capm in both decks
 TAB_TOP = TAB_VIA + CUT + 65
-STUB_BOTTOM = 155     # met2 keeps 0.14 um from capm
-FIRST_TRACK = 680
 TAB_OFFSET = 600      # bottom-plate tab left of centre, dummy tie right of it
+PAD = (300, 155, TAB_VIA + CUT + 85)   # met2 over the via2, width, bottom and top
+STACK = TAB_VIA + CUT // 2             # via1 and mcon under the via2
+LANDING = (320, 260)  # met1 around a via1
+
+# The stubs run down in li under the tracks, so that one grounded met2 sheet
+# can cover every track and stub of a channel without a slot. Every stub runs
+# the same length, to the top track, whatever its own track.
+MCON_CUT = 170
+LI_WIDTH = 230
+TRACK = 230
+TRACK_PITCH = 390
+TRACKS = 6
+SHEET_BOTTOM = 140                     # 0.14 um clear of capm
+SHEET_TOP = PITCH - UNIT - 140
+WIDE_SPACE = 280                       # met2 to a sheet wider than 3 um
+NOTCH = (PAD[0] + 2 * WIDE_SPACE, PAD[2] + WIDE_SPACE)  # around each pad, width and top
+FIRST_TRACK = (NOTCH[1] + SHEET_TOP - (TRACKS - 1) * TRACK_PITCH) // 20 * 10
+STUB_TOP = FIRST_TRACK + (TRACKS - 1) * TRACK_PITCH + MCON_CUT // 2 + 30
 
 BUS_GAP = 1500        # ring met3 to the first bus line
 VSS_BUS_GAP = 600     # room for the via2 pad that joins the ring
@@ -124,7 +142,10 @@ def draw_capacitor(drawing, unit):
 
 
 def draw_bottom_tab(drawing, unit, track_y):
-    """met3 tab, via2 and met2 stub from the bottom plate up to its track."""
+    """met3 tab and a via stack down to an li stub that meets its track through an mcon.
+
+    A grounded unit (track_y None) joins the sheet through a met2 bridge instead.
+    """
     # Offsets count from a full unit's edge for the half units too, so every
     # unit has its via2 in the same place.
     x, y = position(unit)
@@ -132,8 +153,16 @@ def draw_bottom_tab(drawing, unit, track_y):
     stub = x - TAB_OFFSET
     drawing.box(MET3, stub - 165, y, stub + 165, edge + TAB_TOP)
     drawing.box(VIA2, stub - CUT // 2, edge + TAB_VIA, stub + CUT // 2, edge + TAB_VIA + CUT)
-    drawing.box(MET2, stub - 150, edge + STUB_BOTTOM, stub + 150, track_y + VIA1_CUT // 2 + 85)
-    drawing.square(VIA1, stub, track_y, VIA1_CUT)
+    drawing.box(MET2, stub - PAD[0] // 2, edge + PAD[1], stub + PAD[0] // 2, edge + PAD[2])
+    drawing.square(VIA1, stub, edge + STACK, VIA1_CUT)
+    drawing.box(MET1, stub - LANDING[0] // 2, edge + STACK - LANDING[1] // 2,
+                stub + LANDING[0] // 2, edge + STACK + LANDING[1] // 2)
+    drawing.square(MCON, stub, edge + STACK, MCON_CUT)
+    drawing.box(LI, stub - LI_WIDTH // 2, edge + STACK - MCON_CUT // 2 - 30, stub + LI_WIDTH // 2, edge + STUB_TOP)
+    if track_y is None:
+        drawing.box(MET2, stub - PAD[0] // 2, edge + PAD[2], stub + PAD[0] // 2, edge + NOTCH[1])
+    else:
+        drawing.square(MCON, stub, track_y, MCON_CUT)
 
 
 def draw_dummy_tie(drawing, unit):
@@ -188,10 +217,10 @@ def bus_positions():
     right_edge = grid_x(placement.SIDE - 1) + UNIT // 2 + RING_RIM + BUS_GAP
     where = {}
     for index, net in enumerate(LEFT_NETS):
-        offset = 0 if index == 0 else VSS_BUS_GAP + (index - 1) * TRACK_PITCH
+        offset = 0 if index == 0 else VSS_BUS_GAP + (index - 1) * BUS_PITCH
         where[("left", net)] = left_edge - offset
     for index, net in enumerate(RIGHT_NETS):
-        offset = 0 if index == 0 else VSS_BUS_GAP + (index - 1) * TRACK_PITCH
+        offset = 0 if index == 0 else VSS_BUS_GAP + (index - 1) * BUS_PITCH
         where[("right", net)] = right_edge + offset
     return where
 
@@ -208,8 +237,12 @@ def draw_tracks(drawing, units):
     for row in range(1, placement.SIDE - 1):
         members = [unit for unit in units if unit.row == row and not unit.ring]
         plate = placement.row_plate(row - 1)
-        nets = sorted({unit.bottom for unit in members})
+        nets = sorted({unit.bottom for unit in members} - {"vss"})
+        assert len(nets) <= TRACKS, (row, nets)
         edge = grid_y(row) + UNIT // 2
+        for unit in members:
+            if unit.bottom == "vss":
+                draw_bottom_tab(drawing, unit, None)
         for level, net in enumerate(nets):
             track_y = edge + FIRST_TRACK + level * TRACK_PITCH
             side = exit_side(net, plate)
@@ -219,26 +252,55 @@ def draw_tracks(drawing, units):
                 if unit.bottom == net:
                     draw_bottom_tab(drawing, unit, track_y)
                     stubs.append(position(unit)[0] - TAB_OFFSET)
-            far = max(stubs) if side == "left" else min(stubs)
+            reach_past = MCON_CUT // 2 + 60
+            far = max(stubs) + reach_past if side == "left" else min(stubs) - reach_past
             drawing.box(MET1, bus_x, track_y - TRACK // 2, far, track_y + TRACK // 2)
-            drawing.box(MET1, bus_x - 160, track_y - TRACK // 2, bus_x + 160, track_y + TRACK // 2)
-            drawing.box(MET1, far - 160, track_y - TRACK // 2, far + 160, track_y + TRACK // 2)
+            drawing.box(MET1, bus_x - 160, track_y - LANDING[1] // 2, bus_x + 160, track_y + LANDING[1] // 2)
             drawing.square(VIA1, bus_x, track_y, VIA1_CUT)
             reach[(side, net)] = max(reach.get((side, net), track_y), track_y)
     return reach
 
 
+# GROUND SHEET
+# One grounded met2 sheet fills the array from ring centre to ring centre,
+# under every strap between the units and over every track, with a hole
+# 0.14 um round each capm and a notch round each pad. Magic's fringe from a
+# strap edge then ends on the sheet or on a unit's own met3, never on a
+# track. The sheet joins the ring's frame through via2 between the ring units.
+
+def draw_sheet(drawing, units):
+    left, right = grid_x(0), grid_x(placement.SIDE - 1)
+    top, bottom = grid_y(0), grid_y(placement.SIDE - 1)
+    sheet = db.Region(db.Box(left, bottom, right, top))
+    holes = db.Region()
+    for unit in units:
+        x, y = position(unit)
+        side = UNIT + 2 * SHEET_BOTTOM
+        holes.insert(db.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2))
+        if not unit.ring:
+            stub, edge = x - TAB_OFFSET, y + UNIT // 2
+            holes.insert(db.Box(stub - NOTCH[0] // 2, y, stub + NOTCH[0] // 2, edge + NOTCH[1]))
+    drawing.shapes(MET2).insert(sheet - holes)
+
+    # Half a pitch from every unit centre, so that no unit seems to own them.
+    for row in range(placement.SIDE - 1):
+        middle = grid_y(row) - PITCH // 2
+        for x, inward in ((left, 1), (right, -1)):
+            for offset in (300, 300 + CUT_PITCH):
+                drawing.square(VIA2, x + inward * offset, middle, CUT)
+
+
 def draw_buses(drawing, reach):
     buses = bus_positions()
     bottom = grid_y(placement.SIDE - 1) - UNIT // 2 - RING_RIM
-    for (side, net), x in buses.items():
-        top = reach[(side, net)] + VIA1_CUT // 2 + 85
-        drawing.box(MET2, x - TRACK // 2, bottom, x + TRACK // 2, top)
-        if not (side == "right" and net == "vss"):
-            drawing.pin(MET2_PIN, net, x - TRACK // 2, bottom, x + TRACK // 2, bottom + PIN)
-
     # vss buses to the ring frame, level with a ring unit's centre
     y = grid_y(10)
+    for (side, net), x in buses.items():
+        top = reach[(side, net)] + VIA1_CUT // 2 + 85 if net != "vss" else y + 185
+        drawing.box(MET2, x - BUS // 2, bottom, x + BUS // 2, top)
+        if not (side == "right" and net == "vss"):
+            drawing.pin(MET2_PIN, net, x - BUS // 2, bottom, x + BUS // 2, bottom + PIN)
+
     for side, sign in (("left", -1), ("right", 1)):
         x = buses[(side, "vss")]
         frame = grid_x(0 if side == "left" else placement.SIDE - 1) + sign * (UNIT // 2 + RING_RIM)
@@ -254,7 +316,9 @@ def draw_buses(drawing, reach):
 # strap over them.
 
 def trunk_x(plate):
-    return grid_x(0) + PITCH // 2 if plate == "col" else grid_x(placement.SIDE - 1) - PITCH // 2
+    # next to the ring's met4, so that every row end has room for a full strap end
+    offset = UNIT // 2 + 300 + TRUNK // 2
+    return grid_x(0) + offset if plate == "col" else grid_x(placement.SIDE - 1) - offset
 
 
 def draw_jumper(drawing, first, second, y):
@@ -331,6 +395,14 @@ def draw_top_plates(drawing, units):
         drawing.shapes(MET4).insert(db.Path(spine, ROUTE))
         drawing.pin(MET4_PIN, plate, pin_x + sign * PIN, turn - ROUTE // 2, pin_x, turn + ROUTE // 2)
 
+    # Without it the column plate's wiring holds about 4 fF more than the DAC
+    # plate's in the extraction at tt, so the DAC plate gets a met4 trim over
+    # the sheet, running in from its trunk in the bottom channel, where no
+    # track runs.
+    x = trunk_x("dac") - TRUNK // 2
+    y = grid_y(placement.SIDE - 2) - PITCH // 2
+    drawing.box(MET4, x - PLATE_TRIM, y - TRIM_WIDTH // 2, x, y + TRIM_WIDTH // 2)
+
 
 # SHIELDS
 # A grounded met4 line between every two straps keeps the column and DAC
@@ -376,7 +448,7 @@ def draw_substrate_tap(drawing):
     drawing.square(MCON, x, y, 170)
     drawing.box(MET1, x - 250, y - 250, x + 250, y + 1000)
     drawing.square(VIA1, x, y + 750, VIA1_CUT)
-    drawing.box(MET2, x - TRACK // 2, y + 500, x + TRACK // 2,
+    drawing.box(MET2, x - BUS // 2, y + 500, x + BUS // 2,
                 grid_y(placement.SIDE - 1) - UNIT // 2 - RING_RIM + 10)
 
 
@@ -389,6 +461,7 @@ def draw(path):
     draw_buses(drawing, draw_tracks(drawing, units))
     draw_top_plates(drawing, units)
     draw_shields(drawing, units)
+    draw_sheet(drawing, units)
     draw_substrate_tap(drawing)
     path.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(path))

@@ -155,6 +155,14 @@ def test_squared_error_keeps_no_sign(tmp_path, capsys, count, error, low, high):
     assert figures["code_error_sq_lsb2"] == pytest.approx(error ** 2, abs=0.12)
 
 
+@pytest.mark.parametrize("error, right", [(0.3, 1), (-0.3, 1), (0.7, 0), (-0.7, 0)])
+def test_right_code_within_half_an_lsb(tmp_path, capsys, error, right):
+    probes = probes_for((60.5 + error) / 60)
+    (tmp_path / "run.log").write_text("".join(f"probe {scale:.6f} {level}\n" for scale, level in probes))
+    measure.search_report(tmp_path, 60)
+    assert printed_figures(capsys)["right_code"] == right
+
+
 @pytest.mark.parametrize("log", ["mismatch_garbled.log", "no_probes.log", None])
 def test_search_report_without_a_readable_search_fails(tmp_path, capsys, log):
     if log:
@@ -585,14 +593,27 @@ def test_search_check_scripts_change_exactly_their_lines(tmp_path, script, targe
 
 # ARRAY ALONE
 
-def write_array(path, column_error=None, dac_error=None, coupling=None, mutual=0.002, step=0.006):
+def write_netlist(path, mutual=0.002):
+    """An extracted array of 100 units a plate, whose plates carry mutual of each other's rise."""
+    unit = measure.MIM_FARADS_PER_UM2 * (2.1 + measure.MIM_DW_UM) ** 2
+    farads = mutual * 100 * unit / (1 - mutual)
+    lines = [".subckt solcim_cap_array col dac " + " ".join(array_stimulus.COLUMN_NETS + array_stimulus.DAC_NETS) + " vss"]
+    for plate in ("col", "dac"):
+        lines += [f"X{plate}{index} {plate} vss sky130_fd_pr__cap_mim_m3_1 l=2.1 w=2.1" for index in range(100)]
+    lines += [f"C0 col dac {farads:.6e}", ".ends"]
+    (path / "cells.spice").write_text("\n".join(lines) + "\n")
+
+
+def write_array(path, column_error=None, dac_error=None, coupling=None, mutual=0.002, step=0.006,
+                dac_gain=0.0, heavy=None):
     """Plates at every sample time, with errors in units of one count.
 
-    coupling: {net: LSB} that a net alone puts on the other plate.
+    coupling: {net: LSB} that a net alone puts on the other plate; dac_gain: relative
+    error of every DAC code; heavy: (net, units) added to one net's probe.
     """
     counts = np.array(array_stimulus.COUNTS, dtype=float)
     column = list((counts + 0.5) * step)
-    dac = list(counts * step)
+    dac = list(counts * (1 + dac_gain) * step)
     if column_error:
         column[column_error[0]] += column_error[1] * step
     if dac_error:
@@ -601,8 +622,8 @@ def write_array(path, column_error=None, dac_error=None, coupling=None, mutual=0
     dac.append(0.0)
     for net in array_stimulus.PROBES[1:]:
         # each plate carries a share of the other's rise, as the plates couple
-        own = 2 * step
-        other = (mutual * 2 + (coupling or {}).get(net, 0.0)) * step
+        own = (array_stimulus.UNITS[net] + (heavy[1] if heavy and heavy[0] == net else 0.0)) * step
+        other = mutual * own + (coupling or {}).get(net, 0.0) * step
         if net in array_stimulus.COLUMN_NETS:
             column.append(own)
             dac.append(other)
@@ -615,6 +636,7 @@ def write_array(path, column_error=None, dac_error=None, coupling=None, mutual=0
         for instant in (time - 5e-9, time + 5e-9):
             rows.append([instant, high, instant, low])
     np.savetxt(path / "array_transfer.txt", np.array(rows))
+    write_netlist(path, mutual)
 
 
 def figure_printed(capsys, name):
@@ -674,14 +696,94 @@ def test_worst_cross_coupling_in_either_order(tmp_path, capsys, first, second):
     assert figure_printed(capsys, "cross_coupling_lsb") == pytest.approx(0.35, abs=1e-6)
 
 
+def probes_of(path):
+    time, plates = measure.read_wrdata(path / "array_transfer.txt", 2)
+    return np.array([measure.sample(time, plates, at) for at in array_stimulus.probe_times()])
+
+
 def test_coupling_is_read_on_the_other_plate(tmp_path):
     write_array(tmp_path, coupling={"bcol5": 0.2, "bdac6": -0.1})
-    time, plates = measure.read_wrdata(tmp_path / "array_transfer.txt", 2)
-    probes = np.array([measure.sample(time, plates, at) for at in array_stimulus.probe_times()])
-    coupling = measure.cross_coupling(probes, 0.006)
+    rises = measure.probe_rises(probes_of(tmp_path))
+    coupling = measure.cross_coupling(rises, 0.006, measure.mutual_shares(tmp_path / "cells.spice"))
     assert coupling["bcol5"] == pytest.approx(0.2)
     assert coupling["bdac6"] == pytest.approx(-0.1)
     assert coupling["bcol6"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_mutual_share_comes_from_the_netlist(tmp_path):
+    write_netlist(tmp_path, mutual=0.004)
+    shares = measure.mutual_shares(tmp_path / "cells.spice")
+    assert shares["col"] == pytest.approx(0.004) and shares["dac"] == pytest.approx(0.004)
+
+
+def test_coupling_that_every_column_net_shares_still_counts(tmp_path, capsys):
+    # A coupling common to all column nets is a gain between the plates, so no median may absorb it.
+    write_array(tmp_path, coupling={net: 0.005 * array_stimulus.UNITS[net] for net in array_stimulus.COLUMN_NETS})
+    measure.array_report(tmp_path)
+    assert figure_printed(capsys, "cross_coupling_lsb") == pytest.approx(0.04, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", [None, "not a netlist\n", ".subckt solcim_cap_array col dac half vss\n.ends\n"])
+def test_array_without_a_readable_netlist_fails(tmp_path, text):
+    write_array(tmp_path)
+    if text is None:
+        (tmp_path / "cells.spice").unlink()
+    else:
+        (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        measure.array_report(tmp_path)
+
+
+# LEVELS AND WEIGHTS
+
+def test_ideal_array_has_no_level_or_weight_error(tmp_path, capsys):
+    write_array(tmp_path)
+    measure.array_report(tmp_path)
+    out = capsys.readouterr().out
+    assert float(out.split("array_level_error_lsb = ")[1].split()[0]) == pytest.approx(0, abs=1e-4)
+    assert float(out.split("array_weight_error_units = ")[1].split()[0]) == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("index, error", [(3, 0.2), (3, -0.2), (12, 0.07)])
+def test_level_error_counts_before_any_fit(tmp_path, capsys, index, error):
+    write_array(tmp_path, column_error=(index, error))
+    measure.array_report(tmp_path)
+    assert figure_printed(capsys, "array_level_error_lsb") == pytest.approx(abs(error), abs=1e-3)
+
+
+@pytest.mark.parametrize("gain", [0.001, -0.001])
+def test_gain_between_the_plates_is_a_level_error_and_no_inl(tmp_path, capsys, gain):
+    write_array(tmp_path, dac_gain=gain)
+    measure.array_report(tmp_path)
+    out = capsys.readouterr().out
+    assert float(out.split("array_level_error_lsb = ")[1].split()[0]) == pytest.approx(120 * abs(gain), rel=0.02)
+    assert float(out.split("inl_lsb = ")[1].split()[0]) == pytest.approx(0, abs=1e-3)
+
+
+def test_offset_of_the_half_unit_is_a_level_error(tmp_path, capsys):
+    write_array(tmp_path, column_error=(0, 0.08))
+    measure.array_report(tmp_path)
+    assert figure_printed(capsys, "array_level_error_lsb") == pytest.approx(0.08, abs=1e-3)
+
+
+@pytest.mark.parametrize("net, extra", [("bcol7", 0.1), ("bdac3", -0.1), ("half", 0.05)])
+def test_heavy_group_is_its_weight_error(tmp_path, capsys, net, extra):
+    write_array(tmp_path, heavy=(net, extra))
+    measure.array_report(tmp_path)
+    plate = array_stimulus.COLUMN_NETS if net in array_stimulus.COLUMN_NETS else array_stimulus.DAC_NETS
+    total = sum(array_stimulus.UNITS[name] for name in plate)
+    # the plate's unit moves with the heavy net, so its own error is a little less than extra
+    expected = abs(extra) * (1 - array_stimulus.UNITS[net] / (total + extra))
+    assert figure_printed(capsys, "array_weight_error_units") == pytest.approx(expected, abs=2e-4)
+
+
+def test_worst_weight_in_either_order(tmp_path, capsys):
+    write_array(tmp_path, heavy=("bcol1", 0.03))
+    measure.array_report(tmp_path)
+    small = figure_printed(capsys, "array_weight_error_units")
+    write_array(tmp_path, heavy=("bdac5", -0.09))
+    measure.array_report(tmp_path)
+    assert figure_printed(capsys, "array_weight_error_units") > 2 * small
 
 
 def test_plates_coupling_to_each_other_is_no_net_coupling(tmp_path, capsys):
@@ -693,4 +795,4 @@ def test_plates_coupling_to_each_other_is_no_net_coupling(tmp_path, capsys):
 def test_probe_that_does_not_lift_its_plate_fails():
     probes = np.zeros((len(array_stimulus.PROBES), 2))
     with pytest.raises(measure.MeasurementError):
-        measure.cross_coupling(probes, 0.006)
+        measure.probe_rises(probes)
