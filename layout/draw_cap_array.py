@@ -57,20 +57,23 @@ PAD = (300, 155, TAB_VIA + CUT + 85)   # met2 over the via2, width, bottom and t
 STACK = TAB_VIA + CUT // 2             # via1 and mcon under the via2
 LANDING = (320, 260)  # met1 around a via1
 
-# The stubs run down in li under the tracks, so that one grounded met2 sheet
-# can cover every track and stub of a channel without a slot. Every stub runs
-# the same length, to the top track, whatever its own track.
+# The tracks run in li and the stubs cross them in met1, so that one grounded
+# met2 sheet can cover every track and stub of a channel without a slot, and
+# the sheet sits far enough above the long tracks to hold their load on vref
+# down. Under the sheet no strap sees a stub, so each stub stops at its own
+# track.
 MCON_CUT = 170
-LI_WIDTH = 230
-TRACK = 230
-TRACK_PITCH = 390
+STUB = 230            # met1 over an mcon, 0.03 um each side
+TRACK = 230           # li over an mcon
+LI_LANDING = MCON_CUT + 2 * 80
+TRACK_PITCH = 400
 TRACKS = 6
-SHEET_BOTTOM = 140                     # 0.14 um clear of capm
+HOLE = 300            # sheet to capm; nearer, the bottom plates load vref more
 SHEET_TOP = PITCH - UNIT - 140
 WIDE_SPACE = 280                       # met2 to a sheet wider than 3 um
 NOTCH = (PAD[0] + 2 * WIDE_SPACE, PAD[2] + WIDE_SPACE)  # around each pad, width and top
 FIRST_TRACK = (NOTCH[1] + SHEET_TOP - (TRACKS - 1) * TRACK_PITCH) // 20 * 10
-STUB_TOP = FIRST_TRACK + (TRACKS - 1) * TRACK_PITCH + MCON_CUT // 2 + 30
+STUB_TOP = FIRST_TRACK + (TRACKS - 1) * TRACK_PITCH + MCON_CUT // 2 + 60
 
 BUS_GAP = 1500        # ring met3 to the first bus line
 VSS_BUS_GAP = 600     # room for the via2 pad that joins the ring
@@ -142,7 +145,7 @@ def draw_capacitor(drawing, unit):
 
 
 def draw_bottom_tab(drawing, unit, track_y):
-    """met3 tab and a via stack down to an li stub that meets its track through an mcon.
+    """met3 tab and a via stack down to a met1 stub that meets its li track through an mcon.
 
     A grounded unit (track_y None) joins the sheet through a met2 bridge instead.
     """
@@ -157,12 +160,12 @@ def draw_bottom_tab(drawing, unit, track_y):
     drawing.square(VIA1, stub, edge + STACK, VIA1_CUT)
     drawing.box(MET1, stub - LANDING[0] // 2, edge + STACK - LANDING[1] // 2,
                 stub + LANDING[0] // 2, edge + STACK + LANDING[1] // 2)
-    drawing.square(MCON, stub, edge + STACK, MCON_CUT)
-    drawing.box(LI, stub - LI_WIDTH // 2, edge + STACK - MCON_CUT // 2 - 30, stub + LI_WIDTH // 2, edge + STUB_TOP)
     if track_y is None:
         drawing.box(MET2, stub - PAD[0] // 2, edge + PAD[2], stub + PAD[0] // 2, edge + NOTCH[1])
     else:
+        drawing.box(MET1, stub - STUB // 2, edge + STACK, stub + STUB // 2, track_y + MCON_CUT // 2 + 60)
         drawing.square(MCON, stub, track_y, MCON_CUT)
+        drawing.box(LI, stub - LI_LANDING // 2, track_y - TRACK // 2, stub + LI_LANDING // 2, track_y + TRACK // 2)
 
 
 def draw_dummy_tie(drawing, unit):
@@ -252,10 +255,12 @@ def draw_tracks(drawing, units):
                 if unit.bottom == net:
                     draw_bottom_tab(drawing, unit, track_y)
                     stubs.append(position(unit)[0] - TAB_OFFSET)
-            reach_past = MCON_CUT // 2 + 60
+            reach_past = LI_LANDING // 2
             far = max(stubs) + reach_past if side == "left" else min(stubs) - reach_past
-            drawing.box(MET1, bus_x, track_y - TRACK // 2, far, track_y + TRACK // 2)
-            drawing.box(MET1, bus_x - 160, track_y - LANDING[1] // 2, bus_x + 160, track_y + LANDING[1] // 2)
+            drawing.box(LI, bus_x, track_y - TRACK // 2, far, track_y + TRACK // 2)
+            drawing.box(LI, bus_x - LI_LANDING // 2, track_y - TRACK // 2, bus_x + LI_LANDING // 2, track_y + TRACK // 2)
+            drawing.square(MCON, bus_x, track_y, MCON_CUT)
+            drawing.box(MET1, bus_x - LANDING[0] // 2, track_y - LANDING[1] // 2, bus_x + LANDING[0] // 2, track_y + LANDING[1] // 2)
             drawing.square(VIA1, bus_x, track_y, VIA1_CUT)
             reach[(side, net)] = max(reach.get((side, net), track_y), track_y)
     return reach
@@ -264,8 +269,8 @@ def draw_tracks(drawing, units):
 # GROUND SHEET
 # One grounded met2 sheet fills the array from ring centre to ring centre,
 # under every strap between the units and over every track, with a hole
-# 0.14 um round each capm and a notch round each pad. Magic's fringe from a
-# strap edge then ends on the sheet or on a unit's own met3, never on a
+# round each capm and a notch round each pad. Magic's fringe from a strap
+# edge then ends on the sheet or on a unit's own met3 and hardly reaches a
 # track. The sheet joins the ring's frame through via2 between the ring units.
 
 def draw_sheet(drawing, units):
@@ -275,7 +280,7 @@ def draw_sheet(drawing, units):
     holes = db.Region()
     for unit in units:
         x, y = position(unit)
-        side = UNIT + 2 * SHEET_BOTTOM
+        side = UNIT + 2 * HOLE
         holes.insert(db.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2))
         if not unit.ring:
             stub, edge = x - TAB_OFFSET, y + UNIT // 2

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # layer, fill colour, dither pattern
 STYLE = [((72, 20), 0xd0a000, 5), ((71, 20), 0x2060ff, 9), ((89, 44), 0xff4040, 0),
-         ((70, 20), 0x40a040, 13), ((69, 20), 0xb040b0, 0), ((68, 20), 0x00a0a0, 0)]
+         ((70, 20), 0x40a040, 13), ((69, 20), 0xb040b0, 1), ((68, 20), 0x00a0a0, 0)]
 
 
 def render(gds, png, width=900, height=900):
