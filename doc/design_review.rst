@@ -7,7 +7,9 @@ plan alone. Each row below is a failing case that held, with the fix we carry
 and the bench or run that covers it. Rows 10 to 12 come from the second
 reading. Rows 13 to 18 come from the review of the first landing (section
 "Review of the first landing" of the design review of the column plan,
-findings 10 to 15 in order), and rows 19 and 20 from the drawn array. A
+findings 10 to 15 in order), and rows 19 and 20 from the drawn array. Rows
+21 to 29 come from the review of the second landing (findings 16 to 19, 21,
+23 and 24) and from the review of the plan's new steps (findings 27 and 28). A
 figure in the table comes from a schematic simulation unless it says
 extracted array, and names the bench or run in its last column.
 
@@ -222,6 +224,102 @@ extracted array, and names the bench or run in its last column.
        extracted), and bcol30 run under the DAC route gives 0.33 to 0.40.
      - Faults swapped_dac_routes (LVS) and column_route_under_dac
        (array_cross_coupling) of solcim_array.
+   * - 21
+     - The drawn array weighed each group 6.3 to 9.6 % above its units,
+       unevenly, from the fringe of its own tracks toward its own strap and
+       the other plate's. Count 60 sat at -0.31 LSB without mismatch and the
+       resolved INL was 0.15 LSB against 0.01 on the schematic array.
+     - misses a stretch row
+     - One grounded met2 sheet fills the array, under every strap between
+       the units and over every track, so Magic's fringe from a strap edge
+       ends on the sheet or on a unit's own met3. The tracks run in li under
+       it and the stubs in met1, the trunks sit next to the ring so that
+       every row end has the same strap end, and a met4 trim on the DAC
+       trunk balances the plates' wiring. The group weights lie within
+       0.024 units of their units, the level within 0.052 LSB of its count
+       and the resolved INL is 0.026 to 0.040 LSB (extracted array).
+     - array_level, array_weight and array_inl at tt, ss_cold and ff_hot
+       (solcim_array); nominal_count60 and code_mean (solcim).
+   * - 22
+     - The code-sigma rows held a sigma about the mean, so the offset that
+       the specification includes never counted.
+     - misleads
+     - The locked rows hold the mean square code error about the ideal
+       code, which column_mismatch prints for each sample beside the code
+       error. The documents quote root mean square, mean and sigma, and the
+       share of samples that return 60 (stretch rows code_mean, code_spread
+       and code_right).
+     - code_sigma and code_sigma_stretch (solcim).
+   * - 23
+     - array_cross_coupling took the plates' mutual share as the median
+       over the nets, which absorbs a coupling that most column nets share
+       toward the DAC plate, a gain between the plates that no array row
+       saw.
+     - misleads
+     - The share comes from the capacitance between the plates in the
+       extracted netlist, over the plate's total. A gain between the plates
+       is held by the level row, which has no fit.
+     - array_cross_coupling and array_level; the fault trim_on_column_trunk
+       (caught by array_level at 0.16 to 0.27 LSB, INL unchanged); a
+       measurement test with a coupling shared by every column net.
+   * - 24
+     - column_transfer printed wrong_codes but no row held it, and the
+       sweep's counts, all multiples of 8, never kept DAC bits 0 to 2.
+     - misleads
+     - The project row transfer_codes holds wrong_codes at 0 at every
+       corner. The 1 MS/s run appends counts 7 and 105 after the sweep,
+       outside the INL.
+     - transfer_codes at every corner.
+   * - 25
+     - column_power measured both periods under the same names, so a run
+       that stopped early printed the first period's figures for the second.
+     - misleads
+     - Each period has its own measures. The deck prints the time it
+       reached, and the measurement refuses a run short of 20.3 us or a
+       period without its figures.
+     - A measurement test on a truncated log (tests/cases); power.
+   * - 26
+     - The model took its comparator sigma from 12 samples, and
+       model_agreement compared only the endpoint-fitted resolved INL, which
+       hides offset and gain.
+     - misleads
+     - 30 samples at each common mode, run five to a deck with seeds of
+       their own. The agreement bench also prints the largest difference of
+       the resolved levels before the fit, held within 0.1 LSB. The model's
+       30 samples still read above the transistors' (3.39 against 2.58 mV at
+       0.35 V), so its code sigma stays higher.
+     - model_level_agreement (solcim); the model bench.
+   * - 27
+     - On a machine whose python3 is the system's, pip refused to install
+       and .ci/run stopped, and make imported numpy with nothing to install
+       it.
+     - blocks a new user
+     - The Makefile builds a virtual environment under build/ from
+       requirements.txt and runs every Python step in it, and .ci/run keeps
+       only the apt installs and calls make test.
+     - .ci/run on a clean clone with /usr/bin/python3 first on PATH and an
+       empty HOME.
+   * - 28
+     - The array's targets did not add up: a gain of 0.2 %, sixteen groups
+       each 0.05 units off and a half unit 20 % off can each be met while
+       count 60 misses the stretch.
+     - the stretch is missed with every target met
+     - One target at every count of the array's sweep, the resolved level
+       within 0.1 LSB of its count with no fit (aim 0.05), with each
+       group's weight within 0.05 units as a diagnostic, and the nominal
+       column at count 60 within 0.1 LSB.
+     - array_level, array_level_aim and array_weight (solcim_array);
+       nominal_count60 (solcim).
+   * - 29
+     - The column's power row had 0.052 uW of margin, and the balance adds
+       capacitance.
+     - misses a binding row
+     - The balance may add 0.02 uW. The first sheet covered met1 tracks
+       and cost 0.056 uW of vref power (1.007 uW, failures note). The tracks
+       now run in li, each stub stops at its own track and the sheet keeps
+       0.3 um from each capm, so the vref power rose from 0.377 to
+       0.386 uW and the column's from 0.948 to 0.959 uW.
+     - power at tt.
 
 Checked and found sound in the first reading: the half unit keeps its ratio
 across the capacitor corners, the reset settles in a few ns, plate leakage at

@@ -91,19 +91,23 @@ def histogram_plot(run, output, count=60):
 
 def sigma_plot(run, output):
     found = rows(run / "spec" / "model" / "tt" / "model_code_sigma.csv")
-    measured = [float(row["value"]) for row in rows(run / "spec" / "values.csv") if row["row"] == "code_sigma"]
+    values = {row["row"]: float(row["value"]) for row in rows(run / "spec" / "values.csv")
+              if row["row"] in ("code_sigma", "code_spread")}
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     counts = [int(row["count"]) for row in found]
-    axes.plot(counts, [float(row["sigma_lsb"]) for row in found], lw=1, label="model, mismatch")
-    axes.plot(counts, [float(row["sigma_with_noise_estimate_lsb"]) for row in found], lw=1, ls="--",
-              label="model, with the noise estimate")
-    if measured:
-        axes.plot([60], measured[:1], "o", ms=5, label="transistors, 30 samples")
+    axes.plot(counts, [float(row["rms_lsb"]) for row in found], lw=1, label="model, root mean square")
+    axes.plot(counts, [float(row["sigma_lsb"]) for row in found], lw=1, ls="--", label="model, sigma")
+    # the code-sigma row holds the mean square about the ideal code
+    if "code_sigma" in values:
+        axes.plot([60], [values["code_sigma"] ** 0.5], "o", ms=5, label="transistors, root mean square, 30 samples")
+    if "code_spread" in values:
+        axes.plot([60], [values["code_spread"]], "s", ms=4, label="transistors, sigma, 30 samples")
     axes.axhline(0.8, color="grey", lw=0.8)
+    axes.axhline(0.5, color="grey", lw=0.8, ls=":")
     axes.set_xlabel("count")
-    axes.set_ylabel("code sigma (LSB)")
+    axes.set_ylabel("code error (LSB)")
     axes.set_ylim(bottom=0)
-    save(figure, axes, "Code sigma against count at tt, offset included", output / "code_sigma.png")
+    save(figure, axes, "Code error against count at tt, offset included", output / "code_sigma.png")
 
 
 def main(arguments=None):

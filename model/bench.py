@@ -183,8 +183,8 @@ def agreement_bench():
 
     schedule = transistors.stimulus.SCHEDULES["column_transfer"]
     # each conversion's weights are those written in its own cycle 0
-    weights = np.array([schedule.weights_at(conversion.accept + column.PERIOD) for conversion in schedule.conversions])
-    act = np.array([conversion.act for conversion in schedule.conversions])
+    weights = np.array([schedule.weights_at(conversion.accept + column.PERIOD) for conversion in schedule.sweep])
+    act = np.array([conversion.act for conversion in schedule.sweep])
     if np.any(column.count_of(weights, act) != counts):
         raise BenchError("the model's patterns do not give the sweep's counts")
     model_codes, model_col, model_dac = model.convert(column.column_drive(weights, act, vref))

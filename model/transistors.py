@@ -81,7 +81,10 @@ def transfer(header, netlist, folder):
     logic = ROOT / "build" / "rtl" / "solcim_sar.vvp"
     if not logic.is_file():
         raise blocks.BlockRunError(f"{logic} is missing: build the logic first")
-    schedule = stimulus.SCHEDULES["column_transfer"]
+    # The odd counts after the sweep are column_transfer's own, so the parts hold the sweep alone.
+    full = stimulus.SCHEDULES["column_transfer"]
+    schedule = dataclasses.replace(full, conversions=full.sweep,
+                                   stop=full.sweep[-1].accept + stimulus.CYCLES * stimulus.PERIOD + 5e-8)
     size = -(-len(schedule.conversions) // PARTS)
     parts = [part_schedule(schedule, first, size) for first in range(0, len(schedule.conversions), size)]
     jobs = []

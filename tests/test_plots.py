@@ -16,12 +16,13 @@ def small_run(folder):
         "count,resolved_level,inl_lsb,dnl_lsb\n0,0.0,0.0,\n1,1.1,0.1,0.1\n2,2.0,0.0,-0.1\n")
     (model / "model_histograms.csv").write_text("count,code,nominal_column,mismatch_dice\n60,59,0,3\n60,60,200,190\n60,61,0,7\n")
     (model / "model_code_sigma.csv").write_text(
-        "count,mean_lsb,sigma_lsb,sigma_with_noise_estimate_lsb\n0,0.0,0.7,0.71\n60,0.1,0.5,0.51\n")
+        "count,mean_lsb,sigma_lsb,sigma_with_noise_estimate_lsb,rms_lsb\n0,0.0,0.7,0.71,0.7\n60,0.1,0.5,0.51,0.51\n")
     transfer = folder / "spec" / "column_transfer" / "tt"
     transfer.mkdir(parents=True)
     (transfer / "post.log").write_text("count 0 code 0 resolved 0.0\ncount 8 code 8 resolved 8.2\n"
                                        "count 16 code 16 resolved 16.0\ninl_lsb = 0\n")
-    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ncode_sigma,tt,0.47,LSB,configured\n")
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ncode_sigma,tt,0.26,LSB2,configured\n"
+                                                "code_spread,tt,0.49,LSB,configured\n")
 
 
 def test_plots_of_a_run(tmp_path):

@@ -9,6 +9,12 @@ a plate of cap_mim_m3_1 units and read by a 7-bit SAR converter that compares
 it with a second plate of the same units. The target is under 1 uW at
 100 kS/s from a 1.62 to 1.98 V supply over 0 to 70 C.
 
+At 100 kS/s the column draws 0.959 uW against that 1 uW limit. The whole IP
+as a user integrates it draws 4.68 uW: the column, 0.209 uW in the kit cells
+that carry the logic's outputs to the column, and 3.51 uW in the conversion
+logic, which the specification reports apart (column_power and sar_flow at
+tt, in the sign-off run below).
+
 ## Block diagram
 
 ```
@@ -39,39 +45,45 @@ only) at each corner, and the other blocks are schematics with estimated wire
 loads. The logic runs in ngspice's d_cosim behind kit standard cells, except
 in column_standby, which runs the synthesised logic as kit cells at
 transistor level. The figures below come from the sign-off run of .ci/run on
-a clean clone (both configurations SIGNOFF PASS, 21.0 minutes of wall time
-on 8 cores), except the block figures, which come from `make blocks`, `make
-crossings` and `signoff sim signoff/solcim.toml comparator_offset --corner tt
---at cm=...` with 30 samples. doc/datasheet.md gives every figure with its
-source, the model's records and the plots.
+a clean clone with /usr/bin/python3 first on PATH and an empty HOME (both
+configurations SIGNOFF PASS, 29.7 minutes of wall time on 8 cores), except
+the block figures, which come from `make blocks`, `make crossings` and
+`signoff sim signoff/solcim.toml comparator_offset --corner tt --at cm=...`
+with 30 samples. doc/datasheet.md gives every figure with its source, the
+model's records and the plots.
 
 | row or bench | limit | figure | corners |
 |---|---|---|---|
 | function_tt, function_corners (column_function) | 0 wrong codes | 0 of 14 codes (8 read-backs, 4 products, then counts 120 and 105 after a rewrite) | tt, ss_cold, ff_hot, sf_cold, fs_hot |
-| inl_tt, inl_corners (column_transfer) | 1.0 LSB at tt, 1.5 LSB | 0 LSB; resolved by the residue 0.151 LSB at tt, 0.128 to 0.183 LSB over the corners | every corner |
-| code_sigma (column_mismatch, 30 samples) | 0.8 LSB (stretch 0.5) | 0.472 LSB, stretch met | tt |
-| code_mean, the offset at count 60 (same 30 samples) | none | -0.43 LSB; -0.31 LSB without mismatch (a run with `--samples 0`) against -0.0125 LSB on the schematic array | tt |
-| power (column_power, 100 kS/s) | 1.0 uW | 0.948 uW at count 60: vdd 0.571, vref 0.377 (DAC drivers 0.247); 0.898 uW at count 120; interface logic 0.209 apart | tt |
+| inl_tt, inl_corners (column_transfer) | 1.0 LSB at tt, 1.5 LSB | 0 LSB; resolved by the residue 0.022 LSB at tt, 0.020 to 0.033 LSB over the corners | every corner |
+| transfer_codes (column_transfer), the project's own row | 0 wrong codes | 0 of 18 (the sweep, then counts 7 and 105) | every corner |
+| code_sigma (column_mismatch, 30 samples) | 0.64 LSB2, 0.8 LSB rms (stretch 0.25 LSB2, 0.5 LSB rms) | 0.262 LSB2, 0.512 LSB rms: mean -0.16 LSB, sigma 0.495 LSB; 17 of the 30 samples return 60; stretch missed | tt |
+| nominal_count60 (column_mismatch without mismatch), the project's own row | -0.1 to 0.1 LSB | -0.0125 LSB | tt |
+| power (column_power, 100 kS/s) | 1.0 uW | 0.959 uW at count 60: vdd 0.573, vref 0.386 (DAC drivers 0.254); 0.921 uW at count 120; interface cells 0.209 apart | tt |
 | logic_power (sar_flow), reported apart | none | 3.51 uW at 100 kS/s, routed logic, gate-level workload | tt Liberty |
-| standby (column_standby) | 100 nA (stretch 20) | 9.64 nA: vdd 1.67, vref 0.11, logic supply 7.86 (synthesised logic and interface cells), stretch met | ff_hot |
-| model_agreement (model_agreement) | 0.3 LSB | 0.0136 LSB: resolved INL 0.156 LSB from the model, 0.150 LSB from the transistors | tt |
-| model_offset (model), the project's own row | -0.5 to 0.5 LSB | -0.134 LSB, the model's mean code error at count 60 over drawn patterns | tt |
+| standby (column_standby) | 100 nA (stretch 20) | 9.64 nA: vdd 1.66, vref 0.11, logic supply 7.86 (synthesised logic and interface cells), stretch met | ff_hot |
+| model_agreement (model_agreement) | 0.3 LSB | 0.0142 LSB: resolved INL 0.0213 LSB from the model, 0.0212 LSB from the transistors | tt |
+| model_level_agreement (model_agreement), the project's own row | 0.1 LSB | 0.0091 LSB, the resolved levels before the fit | tt |
+| model_offset (model), the project's own row | -0.5 to 0.5 LSB | +0.027 LSB, the model's mean code error at count 60 over drawn patterns | tt |
 | logic_bench, logic_reset, logic_reset_spacing (sar_logic) | 0 failures, 0 unknowns, 40 ns | 0, 0, 50 ns | Icarus |
 | flow_routing, flow_setup, flow_hold (sar_flow) | 0, 0 ns, 0 ns | 0 violations, 8.94 ns setup and 0.242 ns hold slack | slow and fast Liberty, 5% derate |
 | comparator_offset_low_input (comparator_offset at 0.02 V, 30 samples) | 0.8 LSB, the project's own row | 0.585 LSB (3.38 mV), schematic | tt |
-| array_inl_tt, array_inl_corners (array_transfer, solcim_array) | 1.0 LSB at tt, 1.5 LSB | 0.154 LSB at tt, 0.119 at ss_cold, 0.187 at ff_hot, extracted | tt, ss_cold, ff_hot |
-| array_cross_coupling (array_transfer, solcim_array) | 0.15 LSB, the project's own row | 0.070 LSB at tt, 0.059 at ss_cold, 0.086 at ff_hot (bdac6), extracted | tt, ss_cold, ff_hot |
+| array_inl_tt, array_inl_corners (array_transfer, solcim_array) | 1.0 LSB at tt, 1.5 LSB | 0.034 LSB at tt, 0.026 at ss_cold, 0.040 at ff_hot, extracted | tt, ss_cold, ff_hot |
+| array_level (array_transfer), the project's own row | 0.1 LSB (aim 0.05) | 0.040 LSB at tt, 0.052 at ss_cold, 0.046 at ff_hot, extracted; aim missed at ss_cold | tt, ss_cold, ff_hot |
+| array_weight (array_transfer), the project's own row | 0.05 units | 0.022 units at tt, 0.020 at ss_cold, 0.024 at ff_hot (bdac6), extracted | tt, ss_cold, ff_hot |
+| array_cross_coupling (array_transfer), the project's own row | 0.15 LSB | 0.009 LSB at tt, 0.007 at ss_cold, 0.027 at ff_hot (bdac6), extracted | tt, ss_cold, ff_hot |
 | comparator_latch, 0.25 LSB split | 40 ns | worst 32.1 ns at sf_cold with 0.75 V inputs, every decision right, schematic | sf_cold, ss_cold, fs_hot |
 | comparator_energy | | 0.730 pJ a decision, schematic | tt |
 | comparator_noise (.noise estimate) | | 227 uV rms at the input, schematic | tt |
 | driver_settling, 8 units to 0.1 LSB | 20 ns | worst 4.0 ns, schematic | sf_cold, ss_cold, fs_hot |
 | reset_settling | 10 ns | 6.05 ns time constant, 0.15 mV residue, schematic | ss_cold |
 
-The four planted faults are caught in the same run: swapped_dac_drivers by
-function_tt (7 wrong codes), short_pair_device by model_offset (-9.83 LSB),
-kept_trial_bit by logic_bench, and, in solcim_array, shifted_unit_pair by the
-centroid check, swapped_dac_routes by LVS and column_route_under_dac by
-array_cross_coupling.
+The planted faults are caught in the same run: swapped_dac_drivers by
+function_tt, short_pair_device by model_offset, kept_trial_bit by
+logic_bench, and, in solcim_array, shifted_unit_pair by the centroid check,
+swapped_dac_routes by LVS, column_route_under_dac by array_cross_coupling
+(0.27 to 0.39 LSB) and trim_on_column_trunk by array_level (0.16 to
+0.27 LSB, while the INL rows stay met).
 
 The comparator's offset depends on the input common mode, which follows the
 count. Over 30 samples at tt (comparator_offset, schematic, one LSB taken as
@@ -84,41 +96,46 @@ count. Over 30 samples at tt (comparator_offset, schematic, one LSB taken as
 | 0.35 V | 2.58 mV, 0.447 LSB | -0.40 mV |
 | 0.75 V | 2.73 mV, 0.472 LSB | -0.47 mV |
 
-The drawn array (layout/solcim_cap_array.png) is 16 777 um2 as signoff
+### Drawn array
+
+The drawn array (layout/solcim_cap_array.png) is 16 778 um2 as signoff
 reports it, 22 x 22 units of cap_mim_m3_1 at a 5.5 um pitch with the dummy
-ring. Each plate holds 192.5 units of about 10.1 fF and carries about 294 fF
-of extracted wiring, mostly to vss through the grounded shields between the
-straps. The two plates couple by 3.7 fF, and the top-plate routes to the col
-and dac pins are 56.1 um each. The array alone gives an INL of 0.154 LSB at
-tt, 0.119 LSB at ss_cold and 0.187 LSB at ff_hot (array_transfer,
-extracted). In the whole column the resolved levels read about 0.15 LSB low
-at counts that set the DAC's 8-unit bit and about 0.12 LSB high at counts
-that set its 64-unit bit (column_transfer at tt). The schematic array gave
-0.009 to 0.012 LSB there, so the drawn routes weigh the groups slightly
-unevenly. The column's offset of -0.31 LSB at count 60 without mismatch has
-the same origin, since the schematic array gives -0.0125 LSB.
+ring. Every unit has the same surroundings. One grounded met2 sheet fills the
+array under every strap between the units and over every bottom-plate
+track, with a hole round each capm, so Magic's fringe from a strap edge ends
+on the sheet or on the unit's own bottom plate. The tracks run in li under
+the sheet and the stubs in met1, the trunks sit next to the ring so that
+every row end carries the same strap end, and a 10 um met4 trim on the DAC
+trunk balances the plates' wiring, which otherwise holds about 4 fF more on
+the column plate. Each plate holds 192.5 units and about 2277 fF in all
+(extracted at tt), and the plates couple by 3.2 fF.
 
-The model reads the same extracted capacitances, and its resolved levels lie
-within 0.014 LSB of the transistors' over the sweep (model_agreement), so the
-uneven weighing is in the array's wiring and not in the transistors.
+Each group's weight in units of its own plate lies within 0.024 units of its
+unit count, and the resolved level within 0.052 LSB of its count with no
+fit (array_transfer, extracted). The drawn array of the earlier landing
+weighed its groups 6.3 to 9.6 % above their units, which put the nominal
+column at -0.31 LSB at count 60. The balance costs 0.011 uW of vref power
+(0.377 to 0.386 uW), and the sheet's load on the top plates shrinks the LSB
+at the plate from 5.78 to 5.60 mV (3 %), and the code sigma reads 0.495 LSB
+against 0.472 LSB before.
 
-Power (0.948 of 1.0 uW) is the row with the thinnest margin. The drawn
-array's bottom-plate wiring raised the vref power from 0.235 uW (schematic
-array without wire estimates) to 0.377 uW. The comparator's latch time at
-slow corners (32.1 of 40 ns) comes next. The logic's own 3.51 uW, reported
-apart as the specification asks, is almost four times the column's power,
-although its clock is gated while it idles. Most of it is the clock pins of
-the flops in the ten cycles of each conversion, so a second clock gate for
-the registers that change once a conversion (act_held and code) would be the
-next cut.
+The root mean square at count 60 misses the 0.5 LSB stretch by 0.012 LSB.
+The nominal column sits at -0.0125 LSB, so the -0.16 LSB mean of the 30
+samples is the mean of their own mismatch draws, -0.15 LSB, which is 1.7
+times the 0.09 LSB standard error of a 30-sample mean at a 0.495 LSB sigma.
+We do not aim the nominal offset at that draw. What would remove it is a
+smaller comparator offset, which shrinks the draws' spread and their mean
+together.
 
-column_mismatch takes about 3.4 minutes of CPU a sample with the extracted
-array, and its 30 samples are most of the sign-off run. The two
-configurations run side by side, and the whole of .ci/run on a clean clone
-with an empty HOME took 21.0 and 22.0 minutes in two runs on 8 cores, against
-the aim of 30. The planted faults take 167 and 249 s of that, and the array's
-configuration under a minute beside the column's. signoff/pending lists what is still open, and is
-empty.
+### Run time
+
+column_mismatch takes about 4 minutes of CPU a sample with the extracted
+array, and its 31 runs (30 samples and the nominal column) are most of the
+sign-off run. The two configurations run side by side, and the whole of
+.ci/run on a clean clone with an empty HOME took 29.7 minutes on 8 cores,
+against the aim of 30. The planted faults take 271 s of that, and the
+array's configuration under three minutes beside the column's.
+signoff/pending lists what is still open, and is empty.
 
 ## Sign-off
 

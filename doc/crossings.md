@@ -53,17 +53,20 @@ schematic.
 | bitcell_write, write_one_ns | 40 ns | 0.40 | 0.31 | 0.32 | 0.40 |
 | bitcell_write, write_zero_ns | 40 ns | 0.21 | 0.15 | 0.24 | 0.21 |
 | bitcell_write, wrong_writes | 0 | 0 | 0 | 0 | 0 |
-| array_transfer, inl_lsb (extracted) | 1.5 LSB | 0.119 | 0.187 | 0.119 | 0.187 |
-| array_transfer, cross_coupling_lsb (extracted) | 0.15 LSB | 0.059 | 0.086 | 0.059 | 0.086 |
+| array_transfer, inl_lsb (extracted) | 1.5 LSB | 0.026 | 0.040 | 0.026 | 0.040 |
+| array_transfer, array_level_error_lsb (extracted) | 0.1 LSB | 0.052 | 0.045 | 0.052 | 0.045 |
+| array_transfer, array_weight_error_units (extracted) | 0.05 units | 0.020 | 0.026 | 0.017 | 0.028 |
+| array_transfer, cross_coupling_lsb (extracted) | 0.15 LSB | 0.007 | 0.027 | 0.007 | 0.027 |
 
 Every block meets its limits at every crossing. The comparator is slowest at
 slow_cold, where a decision at 0.75 V takes 31.0 ns of the 40 ns allowed, so
 this is the crossing to rerun after any change to the comparator. The
 comparator, reset and bitcell benches load plain capacitors or kit
 transistors alone, so their figures at slow_cap_low equal those at slow_cold.
-driver_settling and array_transfer see the MIM corner. The array's INL
-follows the MIM corner rather than the transistors (0.187 LSB with low
-capacitance, 0.119 LSB with high).
+driver_settling and array_transfer see the MIM corner. The array's figures
+follow the MIM corner rather than the transistors (INL 0.040 LSB with low
+capacitance, 0.026 LSB with high), and come from the balanced array of the
+latest `make crossings` run.
 
 ## Search checks
 

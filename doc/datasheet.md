@@ -19,7 +19,12 @@ the logic runs in ngspice's d_cosim behind kit standard cells, except in the
 standby bench, where the synthesised logic runs as kit cells at transistor
 level. "The sign-off run" is `signoff run signoff/solcim.toml` and
 `signoff run signoff/solcim_array.toml` of .ci/run on a clean clone, in
-which both configurations end in SIGNOFF PASS. The model's histograms come
+which both configurations end in SIGNOFF PASS.
+
+At 100 kS/s the column draws 0.959 uW (limit 1.0 uW). The whole IP draws
+4.68 uW: the column, 0.209 uW in the interface cells that carry the logic's
+outputs to the column, and 3.51 uW in the conversion logic (column_power and
+sar_flow at tt). The model's histograms come
 from a `signoff sim signoff/solcim.toml model --corner tt` run of the same
 design.
 
@@ -77,29 +82,34 @@ their current is reported with the logic.
 |---|---|---|
 | wrong codes, 8 read-backs, 4 products, counts 120 and 105 | 0 of 14 at every corner | column_function, transistors, extracted array |
 | code INL, counts 0 to 120 in steps of 8 at 1 MS/s, endpoint fit | 0 LSB at every corner (limits 1.0 at tt, 1.5) | column_transfer, transistors, extracted array |
-| INL resolved by the residue, same sweep | 0.151 LSB at tt, 0.128 at ss_cold, 0.183 at ff_hot, 0.158 at sf_cold, 0.160 at fs_hot | column_transfer, transistors, extracted array |
-| the model's resolved INL, same sweep | 0.156 LSB, within 0.0136 LSB of the transistors' at every count (limit 0.3) | model_agreement, model |
-| INL and DNL over all 121 counts, the sweep's patterns | 0.260 LSB and 0.328 LSB at most | model |
-| gain error | +0.023 %, from the end points of the resolved levels | model |
+| wrong codes of the same run, counts 7 and 105 appended | 0 of 18 at every corner | column_transfer, transistors, extracted array |
+| INL resolved by the residue, same sweep | 0.022 LSB at tt, 0.020 at ss_cold, 0.033 at ff_hot, 0.025 at sf_cold, 0.027 at fs_hot | column_transfer, transistors, extracted array |
+| the model's resolved INL, same sweep | 0.0213 LSB, within 0.0142 LSB of the transistors' after the fit and 0.0091 LSB before it (limits 0.3 and 0.1) | model_agreement, model |
+| INL and DNL over all 121 counts, the sweep's patterns | 0.024 LSB and 0.027 LSB at most | model |
+| gain error | +0.009 %, from the end points of the resolved levels | model |
+| the array alone: INL, level error with no fit, group weight error | 0.034 LSB, 0.040 LSB, 0.022 units at tt; worst 0.040 LSB, 0.052 LSB, 0.024 units over tt, ss_cold and ff_hot | array_transfer (solcim_array), extracted array |
 
 ### Offset and code sigma
 
 The code error is the error of the code step at a count, as the vref_dac
 search of column_mismatch finds it, so it keeps every offset of a sample. The
-model takes its comparator sigma from twelve mismatch samples at each common
-mode, which read higher than the 30-sample runs (3.12 against 2.58 mV at
-0.35 V), so its code sigma lies above the transistors'.
+specification's code-sigma rows hold its root mean square about the ideal
+code. The model takes its comparator sigma from its own 30 mismatch samples
+at each common mode, five to a run with seeds of their own. They read higher
+than the transistors' 30-sample runs (3.39 against 2.58 mV at 0.35 V), so the
+model's code sigma lies above the transistors'.
 
 | figure | value | source |
 |---|---|---|
-| code sigma at count 60, offset included, no trim | 0.472 LSB over 30 samples (limit 0.8, stretch 0.5) | column_mismatch, transistors, extracted array |
-| offset at count 60, mean of the same samples | -0.43 LSB | column_mismatch |
-| offset at count 60 without mismatch | -0.31 LSB | column_mismatch with `--samples 0`, an earlier run of the same array |
-| the model's offset at count 60, drawn patterns | -0.134 LSB (the project's limit +-0.5) | model |
-| the model's code sigma at count 60 | 0.564 LSB from mismatch, 0.566 LSB with the noise estimate | model, 400 dice |
-| the model's code sigma against count | 0.75 LSB at counts 0 to 3, falling to 0.55 LSB at count 120 | model, 400 dice at each count |
+| code error at count 60, offset included, no trim, root mean square | 0.512 LSB (0.262 LSB2) over 30 samples (limit 0.8 LSB, stretch 0.5 LSB missed) | column_mismatch, transistors, extracted array |
+| mean and sigma of the same samples | -0.16 LSB and 0.495 LSB | column_mismatch |
+| samples that convert count 60 to 60 | 17 of 30 | column_mismatch |
+| code error at count 60 without mismatch | -0.0125 LSB (the project's limit +-0.1) | column_mismatch, nominal run |
+| the model's code error at count 60, root mean square, mean and sigma | 0.623 LSB, +0.083 LSB and 0.618 LSB from mismatch; 0.620 LSB sigma with the noise estimate | model, 400 dice |
+| the model's offset at count 60, drawn patterns | +0.027 LSB (the project's limit +-0.5) | model |
+| the model's code sigma against count | 0.68 LSB at most over counts 0 to 120 | model, 400 dice at each count |
 | comparator noise at the input | 227 uV rms (0.040 LSB), an estimate from .noise | comparator_noise, schematic |
-| conversions that return their count | 100 % on the nominal column, 60.3 % with a mismatch die for each pattern | model, 200 patterns at each count |
+| conversions that return their count | 100 % on the nominal column, 58.9 % with a mismatch die for each pattern | model, 200 patterns at each count |
 
 The comparator's offset against its input common mode, over 30 samples at tt
 (comparator_offset, schematic, one LSB taken as 5.78 mV at the plate):
@@ -115,8 +125,8 @@ The comparator's offset against its input common mode, over 30 samples at tt
 
 | figure | value | source |
 |---|---|---|
-| average power at 100 kS/s, count 60 (act 0x55 on full weights) | 0.948 uW: vdd 0.571, vref 0.377 (limit 1.0) | column_power, transistors, extracted array |
-| average power at 100 kS/s, count 120 | 0.898 uW: vdd 0.529, vref 0.369 | column_power |
+| average power at 100 kS/s, count 60 (act 0x55 on full weights) | 0.959 uW: vdd 0.573, vref 0.386 (limit 1.0); vref was 0.377 uW before the array's balance | column_power, transistors, extracted array |
+| average power at 100 kS/s, count 120 | 0.921 uW | column_power |
 | the logic's interface cells, count 60 | 0.209 uW, apart | column_power |
 | the logic at 100 kS/s, clock gated while idle | 3.51 uW, apart | sar_flow, routed netlist at the tt Liberty with a gate-level workload |
 | standby at ff_hot, clock stopped, weights held | 9.64 nA: vdd 1.67, vref 0.11, logic supply 7.86 (limit 100, stretch 20) | column_standby, transistors with the synthesised logic, extracted array |
@@ -133,23 +143,26 @@ The comparator's offset against its input common mode, over 30 samples at tt
 
 ### Area
 
-The capacitor array is 16 777 um2 as signoff reports it (solcim_array),
+The capacitor array is 16 778 um2 as signoff reports it (solcim_array),
 22 x 22 units at a 5.5 um pitch with the dummy ring. The routed logic holds
 2 032 um2 of cells on a die of 5 476 um2, as the flow reports it (not a
 signoff figure). The bitcells, drivers, resets and comparator are not drawn.
 
 ### Open items
 
-Every binding and stretch row of the specification is met, and
-signoff/pending is empty. The logic's power has no limit. It is almost four
-times the column's, and a second clock gate for the registers that change
-once a conversion would be the next cut. Power is the row with the thinnest
-margin (0.948 of 1.0 uW).
+Every binding row of the specification is met, and signoff/pending is
+empty. The code-sigma stretch is missed by 0.012 LSB rms. The nominal column
+sits at -0.0125 LSB at count 60, so the samples' -0.16 LSB mean is their own
+mismatch draw, and a smaller comparator offset would remove it. The array's
+level aim of 0.05 LSB is missed at ss_cold by 0.002 LSB. The logic's power
+has no limit. It is almost four times the column's, and a second clock gate
+for the registers that change once a conversion would be the next cut.
+Power is the row with the thinnest margin (0.959 of 1.0 uW).
 
 ## Plots
 
 The plots are made by doc/plots.py (`make plots`) from the transistors'
-transfer sweep and the code-sigma row of the sign-off run, and from the
+transfer sweep and the code-sigma and code_spread rows of the sign-off run, and from the
 model's records of the `signoff sim` run of the model bench named above, all
 at tt.
 

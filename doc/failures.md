@@ -275,3 +275,43 @@ model bench otherwise. Under the short_pair_device fault every code lies about
 ten below its count, so the bench stopped with an error and the fault was not
 caught by a figure (a clean-clone CI run). The histograms now keep every code
 that occurs, and the fault is caught by model_offset.
+
+## Array sheet beside the straps did not shield the tracks
+The first grounded met2 sheet covered each channel from 0.14 um above one
+row's capm to 0.14 um below the next, over the tracks, and the group weights
+of the extracted array barely moved (a track at the bottom of a channel still
+drew 0.5 fF toward its own strap). A two-line test in Magic showed why: its
+fringe from a met4 edge to a met1 line is cut only by metal that lies under
+the edge, and a sheet that starts just beside the edge leaves three quarters
+of it. The sheet now fills the array under every strap between the units,
+with a hole round each capm, and the weights lie within 0.024 units.
+
+## Plate trim left floating
+The first DAC plate trim was a met4 plate in the top channel that did not
+reach the DAC trunk, which ended at its top row. LVS passed, because
+floating metal is no device, and the simulation saw the trim in series
+through its fringe, so the plates' gain moved by half the intended amount.
+The trim now runs in from the trunk in the bottom channel, where the trunk
+passes anyway, and the extracted netlist shows no unlabelled met4 net.
+
+## Sheet over met1 tracks loaded vref
+With met1 tracks under the sheet, the bottom nets held 1135 fF to ground
+against 627 fF before the sheet, and column_power at tt read 1.007 uW (vref
+0.433 uW), over the specification's 1.0 uW. The tracks now run in li, which
+sits further below the sheet, each met1 stub stops at its own track, and the
+sheet keeps 0.3 um from each capm. The bottom nets hold 772 fF and the
+column draws 0.959 uW (vref 0.386 uW).
+
+## Drawn sheet and the kit's rules
+The sheet is wider than 3 um, so every met2 pad in its notches needs 0.28 um
+of space (met2.3a in Magic, m2.3ab in KLayout), not 0.14. The first grounding
+via2 sat outside the sheet's edge, the track positions fell off the 5 nm
+grid, and the smaller hole round each half unit left a jog that Magic flagged
+beside the next pad. The notches are 0.28 um round each pad, the vias sit
+inside the sheet, the first track is rounded to 10 nm, and every unit has the
+same hole.
+
+## Centroid check lost the bottom nets
+Once the stubs ran in li, the centroid check, which followed metal and vias
+from met1 up, found every unit's bottom plate on a net of its own and called
+the units singles. It now follows li and mcon as well.
