@@ -191,9 +191,9 @@ def group_weights(rises):
     return weights
 
 
-# The kit's MIM at typical, ca (w + dw)(l + dw). The shares below need the plate
-# totals only to a few percent, which the capacitance corners and the comparator's
-# load stay within.
+# The kit's MIM at typical, ca (w + dw)(l + dw). The capacitance corners move a
+# plate's total by up to 9 % from this and the comparator's load adds a few
+# percent, which moves the share taken out of the 64-unit net by under 0.01 LSB.
 MIM_FARADS_PER_UM2 = 2e-15
 MIM_DW_UM = 0.15
 

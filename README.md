@@ -46,7 +46,7 @@ loads. The logic runs in ngspice's d_cosim behind kit standard cells, except
 in column_standby, which runs the synthesised logic as kit cells at
 transistor level. The figures below come from the sign-off run of .ci/run on
 a clean clone with /usr/bin/python3 first on PATH and an empty HOME (both
-configurations SIGNOFF PASS, 29.7 minutes of wall time on 8 cores), except
+configurations SIGNOFF PASS, 30.1 minutes of wall time on 8 cores), except
 the block figures, which come from `make blocks`, `make crossings` and
 `signoff sim signoff/solcim.toml comparator_offset --corner tt --at cm=...`
 with 30 samples. doc/datasheet.md gives every figure with its source, the
@@ -62,7 +62,7 @@ model's records and the plots.
 | power (column_power, 100 kS/s) | 1.0 uW | 0.959 uW at count 60: vdd 0.573, vref 0.386 (DAC drivers 0.254); 0.921 uW at count 120; interface cells 0.209 apart | tt |
 | logic_power (sar_flow), reported apart | none | 3.51 uW at 100 kS/s, routed logic, gate-level workload | tt Liberty |
 | standby (column_standby) | 100 nA (stretch 20) | 9.64 nA: vdd 1.66, vref 0.11, logic supply 7.86 (synthesised logic and interface cells), stretch met | ff_hot |
-| model_agreement (model_agreement) | 0.3 LSB | 0.0142 LSB: resolved INL 0.0213 LSB from the model, 0.0212 LSB from the transistors | tt |
+| model_agreement (model_agreement) | 0.3 LSB | 0.0141 LSB: resolved INL 0.0213 LSB from the model, 0.0215 LSB from the transistors | tt |
 | model_level_agreement (model_agreement), the project's own row | 0.1 LSB | 0.0091 LSB, the resolved levels before the fit | tt |
 | model_offset (model), the project's own row | -0.5 to 0.5 LSB | +0.027 LSB, the model's mean code error at count 60 over drawn patterns | tt |
 | logic_bench, logic_reset, logic_reset_spacing (sar_logic) | 0 failures, 0 unknowns, 40 ns | 0, 0, 50 ns | Icarus |
@@ -132,9 +132,11 @@ together.
 column_mismatch takes about 4 minutes of CPU a sample with the extracted
 array, and its 31 runs (30 samples and the nominal column) are most of the
 sign-off run. The two configurations run side by side, and the whole of
-.ci/run on a clean clone with an empty HOME took 29.7 minutes on 8 cores,
-against the aim of 30. The planted faults take 271 s of that, and the
-array's configuration under three minutes beside the column's.
+.ci/run on a clean clone with an empty HOME took 29.7 and 30.1 minutes in
+two runs on 8 cores, against the aim of 30. The planted faults take 271 to
+286 s of that, most of it function_tt under swapped_dac_drivers after the
+other rows have ended, and the array's configuration about a minute beside
+the column's.
 signoff/pending lists what is still open, and is empty.
 
 ## Sign-off
@@ -146,7 +148,8 @@ listed faults. That configuration also runs the model of errors and noise
 with its agreement against the transistors, the logic's testbench and reset
 test in Icarus, and the stock OpenROAD flow on the logic.
 signoff/solcim_array.toml signs off the drawn array alone: DRC in KLayout
-and Magic, LVS, extraction, its INL at three corners and its faults. Only a
+and Magic, LVS, extraction, its INL, level error, group weights and
+cross-coupling at three corners, and its faults. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending with its reason. Other tools
 used are ngspice 45, Icarus Verilog, Yosys, OpenROAD-flow-scripts
@@ -166,7 +169,7 @@ interpreter.
 | command | what it does |
 |---|---|
 | `make` | builds the logic for d_cosim, draws the array, and runs the whole column at the typical corner on the default weights, printing each code (3.3 minutes on one core, with a line at the start that says so) |
-| `make test` | the unit tests, then `signoff run` on both configurations in signoff/ side by side, each into its log under build/logs, printed once both end (about 22 minutes on 8 cores) |
+| `make test` | the unit tests, then `signoff run` on both configurations in signoff/ side by side, each into its log under build/logs, printed once both end (about 30 minutes on 8 cores) |
 
 `make column WEIGHTS=3,12,5,10,15,0,9,14 ACT=0xa5` converts a user's own
 weights, row 0 first, written through the word lines and bitlines, and one or

@@ -84,7 +84,7 @@ their current is reported with the logic.
 | code INL, counts 0 to 120 in steps of 8 at 1 MS/s, endpoint fit | 0 LSB at every corner (limits 1.0 at tt, 1.5) | column_transfer, transistors, extracted array |
 | wrong codes of the same run, counts 7 and 105 appended | 0 of 18 at every corner | column_transfer, transistors, extracted array |
 | INL resolved by the residue, same sweep | 0.022 LSB at tt, 0.020 at ss_cold, 0.033 at ff_hot, 0.025 at sf_cold, 0.027 at fs_hot | column_transfer, transistors, extracted array |
-| the model's resolved INL, same sweep | 0.0213 LSB, within 0.0142 LSB of the transistors' after the fit and 0.0091 LSB before it (limits 0.3 and 0.1) | model_agreement, model |
+| the model's resolved INL, same sweep | 0.0213 LSB, within 0.0141 LSB of the transistors' after the fit and 0.0091 LSB before it (limits 0.3 and 0.1) | model_agreement, model |
 | INL and DNL over all 121 counts, the sweep's patterns | 0.024 LSB and 0.027 LSB at most | model |
 | gain error | +0.009 %, from the end points of the resolved levels | model |
 | the array alone: INL, level error with no fit, group weight error | 0.034 LSB, 0.040 LSB, 0.022 units at tt; worst 0.040 LSB, 0.052 LSB, 0.024 units over tt, ss_cold and ff_hot | array_transfer (solcim_array), extracted array |

@@ -315,3 +315,24 @@ same hole.
 Once the stubs ran in li, the centroid check, which followed metal and vias
 from met1 up, found every unit's bottom plate on a net of its own and called
 the units singles. It now follows li and mcon as well.
+
+## Code-sigma stretch still missed
+The stretch asks for 0.5 LSB root mean square at count 60 over the 30
+samples. Three tries are recorded, and the best is 0.512 LSB.
+- The drawn array before the balance: mean -0.43 LSB, sigma 0.472 LSB, root
+  mean square 0.64 LSB (the previous sign-off run).
+- The balanced array: mean -0.16 LSB, sigma 0.495 LSB, root mean square
+  0.512 LSB (0.262 LSB2), 17 of 30 samples at 60 (a clean-clone sign-off
+  run). The nominal column sits at -0.0125 LSB, so the mean is the samples'
+  own draw. The sheet's load on the top plates shrank the LSB at the plate
+  from 5.78 to 5.60 mV, which is most of the rise in sigma.
+- Two extractions tried to win the LSB back, and neither was simulated
+  further. A sheet kept 0.6 um from each capm lowered the top plates' load
+  by a few fF but let the group weights spread to 0.028 units and the level
+  error to 0.089 LSB (estimate from the capacitances). A sheet opened under
+  the middle of every strap left the top plates' load unchanged within
+  1 fF and spread the weights to 0.026 units.
+
+The rest of the error is the comparator's offset (2.58 mV sigma at 0.35 V
+over 30 samples, comparator_offset on the schematic, against a 5.60 mV LSB),
+which the drawn comparator is sized to cut.
