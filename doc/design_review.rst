@@ -164,7 +164,7 @@ extracted array, and names the bench or run in its last column.
        the hvt tail is W 1 L 2, the latch pmos are lvt W 8 L 1, and the
        reset gates and the tail gate have their own inverters. Lifting the
        decision common mode in the array was not needed. Offset sigma over
-       30 samples at tt is 3.38 mV (0.585 LSB) at 0.02 V, 3.04 mV at
+       30 samples at tt is 3.38 mV (0.604 LSB of the balanced array) at 0.02 V, 3.04 mV at
        0.1 V, 2.58 mV at 0.35 V and 2.73 mV at 0.75 V.
      - The project row comparator_offset_low_input (30 samples at 0.02 V,
        tt, at most 0.8 LSB). The vref_dac search at count 4 (make

@@ -61,8 +61,8 @@ let offset_mv = 2*lows - 41
 
 * OFFSET AT THE PLATE IN LSB
 * One LSB at the plate is 1.2 V / 192.5 less the plates' attenuation by the comparator gates,
-* resets and routes, 5.78 mV.
-let offset_lsb = offset_mv/5.78
+* resets, routes and the drawn array's ground sheet, 5.60 mV (the model's step at tt).
+let offset_lsb = offset_mv/5.60
 echo "offset_mv = $&offset_mv"
 echo "offset_lsb = $&offset_lsb"
 .endc

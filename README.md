@@ -67,7 +67,7 @@ model's records and the plots.
 | model_offset (model), the project's own row | -0.5 to 0.5 LSB | +0.027 LSB, the model's mean code error at count 60 over drawn patterns | tt |
 | logic_bench, logic_reset, logic_reset_spacing (sar_logic) | 0 failures, 0 unknowns, 40 ns | 0, 0, 50 ns | Icarus |
 | flow_routing, flow_setup, flow_hold (sar_flow) | 0, 0 ns, 0 ns | 0 violations, 8.94 ns setup and 0.242 ns hold slack | slow and fast Liberty, 5% derate |
-| comparator_offset_low_input (comparator_offset at 0.02 V, 30 samples) | 0.8 LSB, the project's own row | 0.585 LSB (3.38 mV), schematic | tt |
+| comparator_offset_low_input (comparator_offset at 0.02 V, 30 samples) | 0.8 LSB, the project's own row | 0.604 LSB (3.38 mV), schematic | tt |
 | array_inl_tt, array_inl_corners (array_transfer, solcim_array) | 1.0 LSB at tt, 1.5 LSB | 0.034 LSB at tt, 0.026 at ss_cold, 0.040 at ff_hot, extracted | tt, ss_cold, ff_hot |
 | array_level (array_transfer), the project's own row | 0.1 LSB (aim 0.05) | 0.040 LSB at tt, 0.052 at ss_cold, 0.046 at ff_hot, extracted; aim missed at ss_cold | tt, ss_cold, ff_hot |
 | array_weight (array_transfer), the project's own row | 0.05 units | 0.022 units at tt, 0.020 at ss_cold, 0.024 at ff_hot (bdac6), extracted | tt, ss_cold, ff_hot |
@@ -87,14 +87,14 @@ swapped_dac_routes by LVS, column_route_under_dac by array_cross_coupling
 
 The comparator's offset depends on the input common mode, which follows the
 count. Over 30 samples at tt (comparator_offset, schematic, one LSB taken as
-5.78 mV at the plate):
+5.60 mV at the plate):
 
 | input common mode | offset sigma | mean |
 |---|---|---|
-| 0.02 V | 3.38 mV, 0.585 LSB | -0.60 mV |
-| 0.1 V | 3.04 mV, 0.525 LSB | -0.60 mV |
-| 0.35 V | 2.58 mV, 0.447 LSB | -0.40 mV |
-| 0.75 V | 2.73 mV, 0.472 LSB | -0.47 mV |
+| 0.02 V | 3.38 mV, 0.604 LSB | -0.60 mV |
+| 0.1 V | 3.04 mV, 0.543 LSB | -0.60 mV |
+| 0.35 V | 2.58 mV, 0.461 LSB | -0.40 mV |
+| 0.75 V | 2.73 mV, 0.488 LSB | -0.47 mV |
 
 ### Drawn array
 

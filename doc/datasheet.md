@@ -112,14 +112,14 @@ model's code sigma lies above the transistors'.
 | conversions that return their count | 100 % on the nominal column, 58.9 % with a mismatch die for each pattern | model, 200 patterns at each count |
 
 The comparator's offset against its input common mode, over 30 samples at tt
-(comparator_offset, schematic, one LSB taken as 5.78 mV at the plate):
+(comparator_offset, schematic, one LSB taken as 5.60 mV at the plate):
 
 | input common mode | offset sigma | mean |
 |---|---|---|
-| 0.02 V | 3.38 mV, 0.585 LSB | -0.60 mV |
-| 0.1 V | 3.04 mV, 0.525 LSB | -0.60 mV |
-| 0.35 V | 2.58 mV, 0.447 LSB | -0.40 mV |
-| 0.75 V | 2.73 mV, 0.472 LSB | -0.47 mV |
+| 0.02 V | 3.38 mV, 0.604 LSB | -0.60 mV |
+| 0.1 V | 3.04 mV, 0.543 LSB | -0.60 mV |
+| 0.35 V | 2.58 mV, 0.461 LSB | -0.40 mV |
+| 0.75 V | 2.73 mV, 0.488 LSB | -0.47 mV |
 
 ### Power and standby
 
