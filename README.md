@@ -79,7 +79,9 @@ model's records and the plots.
 | reset_settling | 10 ns | 6.05 ns time constant, 0.15 mV residue, schematic | ss_cold |
 
 The planted faults are caught in the same run: swapped_dac_drivers by
-function_tt, short_pair_device by model_offset, kept_trial_bit by
+model_level_agreement (the transistors' levels up to 4 LSB from the model's,
+8 wrong codes in the sweep; it fails function_tt too, but the agreement
+bench is the shorter rerun), short_pair_device by model_offset, kept_trial_bit by
 logic_bench, and, in solcim_array, shifted_unit_pair by the centroid check,
 swapped_dac_routes by LVS, column_route_under_dac by array_cross_coupling
 (0.27 to 0.39 LSB) and trim_on_column_trunk by array_level (0.16 to
@@ -132,11 +134,13 @@ together.
 column_mismatch takes about 4 minutes of CPU a sample with the extracted
 array, and its 31 runs (30 samples and the nominal column) are most of the
 sign-off run. The two configurations run side by side, and the whole of
-.ci/run on a clean clone with an empty HOME took 29.7 and 30.1 minutes in
-two runs on 8 cores, against the aim of 30. The planted faults take 271 to
-286 s of that, most of it function_tt under swapped_dac_drivers after the
-other rows have ended, and the array's configuration about a minute beside
-the column's.
+.ci/run on a clean clone with an empty HOME took 29.7, 30.1 and
+31.5 minutes in three runs on 8 cores, against the aim of 30. The planted
+faults took 271 to 299 s of that, most of it function_tt rerun under
+swapped_dac_drivers after the other rows had ended. That fault is now aimed
+at model_level_agreement, whose transistor sweep runs in four parts side by
+side and took 109 s in a separate run. The array's configuration takes about
+a minute beside the column's.
 signoff/pending lists what is still open, and is empty.
 
 ## Sign-off
