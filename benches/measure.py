@@ -206,17 +206,13 @@ def mutual_shares(netlist):
     """
     try:
         array = extracted.read_array(netlist)
+        units = {(width, length): MIM_FARADS_PER_UM2 * (width + MIM_DW_UM) * (length + MIM_DW_UM)
+                 for width, length in array.sizes()}
+        table = extracted.capacitance_table(array, units)
     except extracted.NetlistError as error:
         raise MeasurementError(f"{netlist}: {error}") from error
-    totals = {"col": 0.0, "dac": 0.0}
-    for (top, bottom, width, length), number in array.units.items():
-        if top in totals and bottom != top:
-            totals[top] += number * MIM_FARADS_PER_UM2 * (width + MIM_DW_UM) * (length + MIM_DW_UM)
-    for pair, farads in array.wiring.items():
-        for plate in totals:
-            if plate in pair:
-                totals[plate] += farads
-    mutual = array.wiring.get(("col", "dac"), 0.0)
+    totals = {plate: sum(farads for pair, farads in table.items() if plate in pair) for plate in ("col", "dac")}
+    mutual = table.get(("col", "dac"), 0.0)
     if not min(totals.values()) > 0 or mutual < 0:
         raise MeasurementError(f"{netlist}: a plate without capacitance, or a negative one between the plates")
     return {"col": mutual / totals["dac"], "dac": mutual / totals["col"]}

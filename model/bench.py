@@ -198,12 +198,9 @@ def agreement_bench():
     transistor_deviation = equations.endpoint_deviation(sweep, transistor_levels)
     model_deviation = equations.endpoint_deviation(sweep, model_levels)
 
-    levels = dict(zip(places, zip(transistor_levels, model_levels)))
-    for place, (count, code, model_code) in enumerate(zip(counts, codes, model_codes)):
-        if place in levels:
-            print(f"count {count} transistors {code} {levels[place][0]:.3f} model {model_code} {levels[place][1]:.3f}")
-        else:
-            print(f"count {count} transistors {code} model {model_code}")
+    for place, transistor_level, model_level in zip(places, transistor_levels, model_levels):
+        print(f"count {counts[place]} transistors {codes[place]} {transistor_level:.3f} "
+              f"model {model_codes[place]} {model_level:.3f}")
     print(f"transistor_resolved_inl_lsb = {np.max(np.abs(transistor_deviation)):.4f}")
     print(f"model_resolved_inl_lsb = {np.max(np.abs(model_deviation)):.4f}")
     print(f"inl_difference_lsb = {np.max(np.abs(model_deviation - transistor_deviation)):.4f}")
