@@ -64,12 +64,15 @@ netlists: venv
 	$(PYTHON) benches/stimulus.py build/netlists
 	$(PYTHON) benches/array_stimulus.py build/netlists
 
-# DRAWN ARRAY
-# The environment's python3 draws the array unless PYTHON_EXE names another Python with the klayout module.
+# DRAWN CELLS
+# The array, the comparator and the plate reset; the last two take the kit's devices from Magic.
+# The environment's python3 draws them unless PYTHON_EXE names another Python with the klayout module.
 layout: $(if $(PYTHON_EXE),,venv)
 	@python=$${PYTHON_EXE:-python3}; \
 	$$python -c 'import klayout.db' 2>/dev/null || { echo "$$python has no klayout module: set PYTHON_EXE" >&2; exit 1; }; \
-	$$python layout/draw_cap_array.py build/gds/solcim_cap_array.gds
+	$$python layout/draw_cap_array.py build/gds/solcim_cap_array.gds && \
+	$$python layout/draw_comparator.py build/gds/solcim_comparator.gds && \
+	$$python layout/draw_plate_reset.py build/gds/solcim_plate_reset.gds
 
 # WHOLE COLUMN AT THE TYPICAL CORNER
 # make column WEIGHTS=3,12,5,10,15,0,9,14 ACT=0xa5 converts the user's own weights and activations.

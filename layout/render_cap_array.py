@@ -10,14 +10,14 @@ STYLE = [((72, 20), 0xd0a000, 5), ((71, 20), 0x2060ff, 9), ((89, 44), 0xff4040, 
          ((70, 20), 0x40a040, 13), ((69, 20), 0xb040b0, 1), ((68, 20), 0x00a0a0, 0)]
 
 
-def render(gds, png, width=900, height=900):
+def render(gds, png, width=900, height=900, style=STYLE):
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.clear_layers()
-    for (layer, datatype), colour, pattern in STYLE:
+    for (layer, datatype), colour, pattern in style:
         properties = lay.LayerPropertiesNode()
         properties.source = f"{layer}/{datatype}@1"
         properties.fill_color = colour

@@ -147,3 +147,56 @@ def test_drawn_array_labels_every_port(drawn):
             if shape.is_text():
                 labels.add(shape.text.string)
     assert labels == set(placement.ports())
+
+
+# DRAWN COMPARATOR
+# The cell is one half and its twin turned by 180 degrees about the centre, so
+# every drawn layer is its own image under that turn; only the labels differ.
+
+@pytest.fixture(scope="module")
+def comparator(tmp_path_factory):
+    from layout import draw_comparator
+    path = tmp_path_factory.mktemp("comparator") / "solcim_comparator.gds"
+    draw_comparator.draw(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def test_comparator_is_its_own_turned_twin(comparator):
+    top = comparator.top_cell()
+    turn = db.Trans(2, False, 0, 0)
+    checked = 0
+    for index in comparator.layer_indexes():
+        info = comparator.get_info(index)
+        if info.datatype in (16, 5):    # pins and labels carry the sides' names
+            continue
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        if region.is_empty():
+            continue
+        assert (region ^ region.transformed(turn)).is_empty(), f"layer {info} is not symmetric"
+        checked += 1
+    assert checked >= 10
+
+
+def test_comparator_labels_every_port(comparator):
+    top = comparator.top_cell()
+    labels = set()
+    for spec in ((68, 16), (69, 16)):
+        for shape in top.shapes(comparator.layer(*spec)).each():
+            if shape.is_text():
+                labels.add(shape.text.string)
+    assert labels == {"inp", "inn", "clk", "outp", "outn", "vdd", "vss"}
+
+
+def test_comparator_refuses_near_verticals():
+    from layout import draw_comparator
+    with pytest.raises(RuntimeError, match="too near"):
+        draw_comparator.check_verticals([(500, [("gate", "a", 100), ("gate", "a", 900)]),
+                                         (1000, [("gate", "b", 200), ("gate", "b", 800)])])
+
+
+def test_comparator_refuses_overlapping_tracks():
+    from layout import draw_comparator
+    with pytest.raises(RuntimeError, match="overlap"):
+        draw_comparator.check_slots({("channel", "ln"): (0, 1000), ("channel", "clkb"): (1200, 3000)})

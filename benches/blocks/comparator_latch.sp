@@ -74,6 +74,12 @@ while k < 5
   let k = k + 1
 end
 
+* The slower of the two decisions at 0.75 V, which the drawn comparator's row holds.
+let latch_075 = latch_075p
+if latch_075n > latch_075p
+  let latch_075 = latch_075n
+end
+echo "latch_ns_cm075 = $&latch_075"
 echo "latch_ns_cm075_pos = $&latch_075p"
 echo "latch_ns_cm075_neg = $&latch_075n"
 echo "latch_ns_cm002_pos = $&latch_002p"

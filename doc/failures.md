@@ -336,3 +336,48 @@ samples. Three tries are recorded, and the best is 0.512 LSB.
 The rest of the error is the comparator's offset (2.58 mV sigma at 0.35 V
 over 30 samples, comparator_offset on the schematic, against a 5.60 mV LSB),
 which the drawn comparator is sized to cut.
+
+## Drawn comparator over its energy row
+The energy a decision (comparator_energy at tt, extracted cell) is held
+within 0.755 pJ, 0.730 on the schematic with its wire estimates. The drawn
+cell is built as one half and its twin turned by 180 degrees, so the clock
+inverters and the tail are split into halves. Each attempt below is a run
+of comparator_energy at tt and comparator_latch at sf_cold on the extracted
+cell.
+- The first drawing, with the latch, resets and NOR gate in the middle of
+  the pair's rows and the clock inverters at the row ends: 0.974 pJ,
+  39.0 ns. Its wiring held 17 to 18 fF on each of dp, dn, lp and ln and
+  11 fF on each half of clkb. Runs with one net's wire capacitance taken
+  out of the extracted netlist put 0.094 pJ on clkb, 0.063 on lp and ln
+  and 0.019 on dp and dn; with none at all it drew 0.771 pJ, and the split
+  schematic without wires 0.783 against 0.705 before the split. Two W 0.5
+  tail halves carry more than one W 1 (hvt at narrow width), and the energy
+  rose with the tail's current (schematic runs: two W 0.42 halves 0.735,
+  one W 1 0.716, two W 1 0.928 pJ).
+- The clkb inverters beside the resets and tail halves of W 0.42: 0.876 pJ,
+  but 41.8 ns and two wrong decisions at sf_cold.
+- The clkb inverters beside the resets with W 0.5 tail halves: 0.932 pJ,
+  39.0 ns.
+- The latch pmos cut from W 8 L 1 to W 4 L 0.5 (sizing runs on the
+  schematic: 0.054 pJ and 7 ns less, and L 0.5 keeps the offset at 0.02 V),
+  tail halves of W 0.42 L 2, and the half's NOR gate taken as side B's,
+  whose inputs lp and outp arrive from the turned half, so that ln and lp no
+  longer climb to the gate tracks of both halves: 0.800 pJ, 29.8 ns.
+- The core reordered so that the latch and the NOR gate both straddle the
+  centre, the tailgate strips side by side, and the gaps between devices
+  cut to 0.45 um in a well and 1.0 um across a well edge: 0.778 pJ,
+  28.2 ns. The offset sigma at 0.02 V was then 1.07 LSB (next entry).
+- One clkb for both halves and tail halves of L 2.5: 0.742 pJ, 33.6 ns.
+  The row is met.
+
+## Drawn comparator's offset from a clkb a side
+With each half's clkb inverter driving only its own side's resets, the
+offset sigma at 0.02 V over 30 samples was 1.07 LSB on the extracted cell
+and 1.55 LSB (8.7 mV) on its schematic without wires, against 0.67 LSB for
+the same schematic with one clock inverter (comparator_trip at tt). The two
+inverters' mismatch releases dp and dn at different times, which the pair
+reads as an input. Tail halves from W 0.42 to 0.6 um and L 1.5 gave 1.55 to
+1.64 LSB, so the tail was not the cause. Both clkb inverters now drive one
+net, joined by a vertical through the centre: 0.62 LSB on the schematic
+without wires, and 0.726 LSB at 0.02 V and 0.624 LSB at 0.35 V on the
+extracted cell with L 2.5 tail halves.
