@@ -96,13 +96,16 @@ test: unit signoff
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, which is printed once both end.
+# The configurations run side by side, each into its own log, which is printed once all end.
+# The column's configuration has most of the work and every core; the drawn cells' run on two
+# cores at a lower priority, so that they take the cores that the column's last benches leave.
 signoff: venv rtl netlists layout synth
 	@mkdir -p build/logs; rm -f build/logs/*.status; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		echo "== signoff run $$config, log in build/logs/$$name.log"; \
-		( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+		case $$name in solcim) run="$(SIGNOFF) run";; *) run="nice -n 10 $(SIGNOFF) run -j 2";; esac; \
+		echo "== $$run $$config, log in build/logs/$$name.log"; \
+		( $$run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; \
 	wait; \
 	status=0; \

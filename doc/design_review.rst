@@ -11,7 +11,10 @@ findings 10 to 15 in order), and rows 19 and 20 from the drawn array. Rows
 21 to 29 come from the review of the second landing (findings 16 to 19, 21,
 23 and 24) and from the review of the plan's new steps (findings 27 and 28). A
 figure in the table comes from a schematic simulation unless it says
-extracted array, and names the bench or run in its last column.
+extracted, and names the bench or run in its last column. The capacitor
+array, the comparator and the two plate resets are drawn, and every column
+deck simulates them extracted; the bitcells and plate drivers are
+schematics. Figures quoted in a row before the comparator was drawn say so.
 
 .. list-table::
    :header-rows: 1
@@ -318,8 +321,15 @@ extracted array, and names the bench or run in its last column.
        and cost 0.056 uW of vref power (1.007 uW, failures note). The tracks
        now run in li, each stub stops at its own track and the sheet keeps
        0.3 um from each capm, so the vref power rose from 0.377 to
-       0.386 uW and the column's from 0.948 to 0.959 uW.
-     - power at tt.
+       0.386 uW and the column's from 0.948 to 0.959 uW (before the
+       comparator was drawn). The drawn comparator has a row of its own on
+       its energy a decision, within 0.755 pJ: the first drawing took
+       0.974 pJ, and after its sizes and routes changed (failures note) the
+       extracted cell takes 0.742 pJ. With the array, comparator and resets
+       drawn the column draws 0.957 uW (vdd 0.570, vref 0.386), and the
+       interface cells 0.311 uW, up from 0.209, for the comparator's clock
+       inverters in two halves and 25.6 fF of clk wiring.
+     - power at tt (solcim); comparator_energy at tt (solcim_blocks).
 
 Checked and found sound in the first reading: the half unit keeps its ratio
 across the capacitor corners, the reset settles in a few ns, plate leakage at
@@ -338,7 +348,11 @@ follows:
   and the tail gate now have their own inverters, skewed so that the resets
   release 0.22 to 0.25 ns before the tail conducts and the tail turns off
   0.15 to 0.38 ns before the resets close, at all five corners (a scratch
-  deck of the comparator alone).
+  deck of the comparator's schematic before it was drawn). The drawn cell
+  splits each inverter and the tail into two halves with other sizes
+  (the clkb pull-up twice as strong, the tail halves L 2.5); its skew was
+  not measured again, and its latch, energy and offset rows hold on the
+  extracted cell.
 - The failure note on the budget's lowest total quoted the first
   comparator's budget. It now names both figures.
 - The README now says that writes must not fall in cycles 1 to 9 of a

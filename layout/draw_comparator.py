@@ -130,7 +130,10 @@ GATE_CLEAR = 500      # highest gate contact to the first track above the row
 CHANNEL = {"tail": 0, "vdd_left": 1, "vdd_right": 1, "vdd_clock": 1, "vss_core": 2, "vss_clock": 2,
            "outn_stack": 2, "outn": 3, "dn": 4, "dp": 5, "ln": 6, "clkb": 6, "tailgate_a": 6}
 # Slots above the row for gate nets, those that switch every decision lowest.
-GATES = {"clkb": 0, "tailgate_a": 0, "lp": 1, "outp": 2, "inn": 3, "inp": 4, "clk": 5}
+# The inputs keep two slots from outp: a held output beside the other side's
+# input kicks the floating plates by its decision (0.94 fF beside inn put
+# 0.25 LSB on the resolved levels that end in five low decisions).
+GATES = {"clkb": 0, "tailgate_a": 0, "outp": 1, "lp": 2, "clk": 3, "inn": 4, "inp": 5}
 GATE_SLOTS = 6
 
 # Verticals in met3 (x): each joins tracks of one net. A net of one side has its

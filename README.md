@@ -40,9 +40,9 @@ tt, in the sign-off run below).
 ## Results
 
 Every column figure comes from a run in which every block is kit transistors
-and kit capacitors. The capacitor array is drawn and extracted (capacitance
-only) at each corner, and the other blocks are schematics with estimated wire
-loads. The logic runs in ngspice's d_cosim behind kit standard cells, except
+and kit capacitors. The capacitor array, the comparator and the two plate
+resets are drawn and extracted (capacitance only) at each corner; the
+bitcells and plate drivers are schematics with estimated wire loads. The logic runs in ngspice's d_cosim behind kit standard cells, except
 in column_standby, which runs the synthesised logic as kit cells at
 transistor level. The figures below come from the sign-off run of .ci/run on
 a clean clone with /usr/bin/python3 first on PATH and an empty HOME (both
@@ -129,6 +129,63 @@ We do not aim the nominal offset at that draw. What would remove it is a
 smaller comparator offset, which shrinks the draws' spread and their mean
 together.
 
+### Drawn comparator and plate reset
+
+The comparator (layout/solcim_comparator.png) is 2 069 um2 and the plate
+reset 21.8 um2, as signoff reports them (solcim_blocks). Both are drawn by
+short scripts from the kit's devices, which Magic's generators draw headless
+(layout/kit_devices.py), and both pass DRC in KLayout and Magic and LVS.
+
+The comparator is one half and the same half turned by 180 degrees about the
+cell's centre, with the sides' nets exchanged, so that every wire of dp, lp,
+inp and outp has a twin of dn, ln, inn and outn of the same length, layer and
+neighbours. Each half is one row: the clock inverters and tail of that half,
+pair units 0 to 2, the latch, resets, clkb inverter and one output NOR gate,
+and pair units 3 to 5. The pair's units are two-finger devices with the
+drain between the fingers, four a side (20 um2 a side), and the rows read
+dummy, A, B, B, A, dummy above the turned dummy, B, A, A, B, dummy: ABBA over
+BAAB, each side's centroid at the centre. The turn maps a two-finger unit onto
+itself, so every unit keeps one orientation.
+Sources and drains run down to met2 tracks in the channel between the rows,
+gates up to met2 tracks above each row, met3 verticals join a net's tracks,
+and the taps and rails lie at the outer edges. Without mismatch its offset
+is 0 within the 1.2 uV of the trip search at 0.02 V (comparator_trip,
+extracted). A test checks that every drawn layer of the cell is its own
+image under the turn.
+
+Extracted at tt (signoff extract, capacitance only), the wiring holds 15.45
+fF on each of dp and dn, 8.18 fF on each of lp and ln, 21.18 fF on each
+input, 15.25 fF on tail, 9.91 fF on clkb, 9.15 fF on each output and 25.6 fF
+on clk. The plate reset's wiring holds 0.73 fF on its plate and 0.36 fF on
+each control; the column has one for each plate, so both plates see the same
+reset.
+
+The drawn cells' own rows (solcim_blocks, each cell alone, extracted):
+
+| row | limit | figure | corners |
+|---|---|---|---|
+| comparator_offset_sigma (comparator_trip at 0.02 V, 30 samples) | 0.8 LSB | 0.726 LSB (4.07 mV) | tt |
+| comparator_offset_nominal (comparator_trip at 0.02 V, no mismatch) | 0.1 LSB | 0 LSB | tt |
+| comparator_offset_aim (comparator_trip at 0.35 V, 30 samples), stretch | 2.0 mV | 3.49 mV (0.624 LSB), missed | tt |
+| comparator_latch_time (comparator_latch at 0.75 V, 0.25 LSB apart) | 40 ns | 33.6 ns | sf_cold |
+| comparator_decisions (comparator_latch) | 0 | 0 wrong or unheld decisions | every corner |
+| comparator_energy (comparator_energy at 0.35 V) | 0.755 pJ | 0.742 pJ a decision | tt |
+| reset_settling (reset_settling on 2 pF) | 10 ns | 6.05 ns time constant | ss_cold |
+
+The fault long_dp_route, a dp track 6 um longer on one half only, moves the
+nominal offset to -2.29 mV (-0.41 LSB) and fails comparator_offset_nominal.
+
+Drawn, the comparator first took 0.974 pJ a decision, and its sizes changed
+to meet the energy row: the latch pmos from W 8 L 1 to W 4 L 0.5, the tail
+as two L 2.5 halves, the clkb inverters beside the resets, and one clkb for
+both halves, whose split had given each side's resets their own release time
+and an offset sigma of 1.07 LSB at 0.02 V (doc/failures.md). The offset aim
+of 2.0 mV at 0.35 V is missed by 1.49 mV. Sizing runs on the schematic show
+that the aim and the energy row cannot both be met with these devices: a
+pair of 40 um2 a side reached 1.81 mV but took 0.810 pJ and 42 ns at
+sf_cold, and every um2 of pair a side cost 5 to 7 fJ a decision (ten
+candidates, 30 samples each).
+
 ### Run time
 
 column_mismatch takes about 4 minutes of CPU a sample with the extracted
@@ -153,7 +210,10 @@ with its agreement against the transistors, the logic's testbench and reset
 test in Icarus, and the stock OpenROAD flow on the logic.
 signoff/solcim_array.toml signs off the drawn array alone: DRC in KLayout
 and Magic, LVS, extraction, its INL, level error, group weights and
-cross-coupling at three corners, and its faults. Only a
+cross-coupling at three corners, and its faults. signoff/solcim_blocks.toml
+does the same for the drawn comparator and plate reset, with rows of the
+project's own on each cell alone at the solcim configuration's five
+corners. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending with its reason. Other tools
 used are ngspice 45, Icarus Verilog, Yosys, OpenROAD-flow-scripts
@@ -173,7 +233,7 @@ interpreter.
 | command | what it does |
 |---|---|
 | `make` | builds the logic for d_cosim, draws the array, and runs the whole column at the typical corner on the default weights, printing each code (3.3 minutes on one core, with a line at the start that says so) |
-| `make test` | the unit tests, then `signoff run` on both configurations in signoff/ side by side, each into its log under build/logs, printed once both end (about 30 minutes on 8 cores) |
+| `make test` | the unit tests, then `signoff run` on the three configurations in signoff/ side by side, each into its log under build/logs, printed once all end (about 30 minutes on 8 cores) |
 
 `make column WEIGHTS=3,12,5,10,15,0,9,14 ACT=0xa5` converts a user's own
 weights, row 0 first, written through the word lines and bitlines, and one or
@@ -186,7 +246,7 @@ Other targets, outside CI:
 
 | target | what it does |
 |---|---|
-| `make layout` | draws the array into build/gds with KLayout's Python module (the environment's python3, or `PYTHON_EXE` where that is set) |
+| `make layout` | draws the array, the comparator and the plate reset into build/gds with KLayout's Python module (the environment's python3, or `PYTHON_EXE` where that is set); the comparator and reset take the kit's devices from Magic's generators, run headless |
 | `make synth` | synthesises the logic to kit cells and writes the transistor-level netlist that the standby bench runs |
 | `make flow` | the stock OpenROAD flow on the logic, printing its routing violations, slack and power (about a minute) |
 | `make plots` | the datasheet's plots from the last sign-off run under build/signoff |
@@ -235,12 +295,12 @@ the column blocks it.
 | folder | contents |
 |---|---|
 | cells/ | one block a file in hand-written SPICE, and the scripts that type out the array netlist and the column hierarchy |
-| layout/ | the array's placement table, its klayout.db drawing script, the centroid check and a picture of the array |
+| layout/ | the array's placement table, its klayout.db drawing script, the centroid check, the drawing scripts of the comparator and plate reset with the kit's devices (kit_devices.py runs Magic's generators), and pictures of the array and the comparator |
 | rtl/ | solcim_sar in SystemVerilog |
 | benches/ | column decks, their stimulus generator and measurement, block decks in benches/blocks, and the logic's testbench and reset test in benches/logic |
 | model/ | the model of errors and noise, its equations (shared with the budget), its block-run decks and its bench |
 | flow/ | the script, configuration and constraints of the stock OpenROAD flow on the logic, and the logic's synthesis for the standby bench |
 | budget/ | the error budget and its mismatch decks, with the committed results |
-| signoff/ | the two configurations, the copied lock and the pending list |
+| signoff/ | the three configurations, the copied lock and the pending list |
 | tests/ | tests of the measurement, model, layout, logic runner, plots and budget code, with their inputs and the planted faults in tests/cases |
 | doc/ | datasheet and its plots, design review table, design failure notes, and the crossings and search checks |

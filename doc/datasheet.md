@@ -13,13 +13,15 @@ since the column has none.
 
 Every figure below names the run that made it and says whether it comes from
 the model, the schematic (kit transistors with estimated wire loads) or the
-extracted array. In the column benches every block is kit transistors, the
-capacitor array is drawn and extracted (capacitance only) at each corner, and
-the logic runs in ngspice's d_cosim behind kit standard cells, except in the
-standby bench, where the synthesised logic runs as kit cells at transistor
-level. "The sign-off run" is `signoff run signoff/solcim.toml` and
-`signoff run signoff/solcim_array.toml` of .ci/run on a clean clone, in
-which both configurations end in SIGNOFF PASS.
+extracted layout. In the column benches every block is kit transistors; the
+capacitor array, the comparator and the two plate resets are drawn and
+extracted (capacitance only) at each corner, the bitcells and plate drivers
+are schematics, and the logic runs in ngspice's d_cosim behind kit standard
+cells, except in the standby bench, where the synthesised logic runs as kit
+cells at transistor level. "The sign-off run" is `signoff run` on
+signoff/solcim.toml, signoff/solcim_array.toml and signoff/solcim_blocks.toml
+in .ci/run on a clean clone, in which all three configurations end in
+SIGNOFF PASS.
 
 At 100 kS/s the column draws 0.959 uW (limit 1.0 uW). The whole IP draws
 4.68 uW: the column, 0.209 uW in the interface cells that carry the logic's
@@ -111,15 +113,37 @@ model's code sigma lies above the transistors'.
 | comparator noise at the input | 227 uV rms (0.040 LSB), an estimate from .noise | comparator_noise, schematic |
 | conversions that return their count | 100 % on the nominal column, 58.9 % with a mismatch die for each pattern | model, 200 patterns at each count |
 
-The comparator's offset against its input common mode, over 30 samples at tt
-(comparator_offset, schematic, one LSB taken as 5.60 mV at the plate):
+The drawn comparator's offset against its input common mode, over 30
+samples at tt (comparator_trip, extracted cell alone, the mean of the trip
+points after a decision of each sign, one LSB taken as 5.60 mV at the
+plate; 0.02 and 0.35 V from the sign-off run, 0.75 V from
+`signoff sim signoff/solcim_blocks.toml comparator_trip --corner tt --at cm=0.75 --samples 30`):
 
 | input common mode | offset sigma | mean |
 |---|---|---|
-| 0.02 V | 3.38 mV, 0.604 LSB | -0.60 mV |
-| 0.1 V | 3.04 mV, 0.543 LSB | -0.60 mV |
-| 0.35 V | 2.58 mV, 0.461 LSB | -0.40 mV |
-| 0.75 V | 2.73 mV, 0.488 LSB | -0.47 mV |
+| 0.02 V | 4.07 mV, 0.726 LSB | +0.29 mV |
+| 0.35 V | 3.49 mV, 0.624 LSB | +0.07 mV |
+| 0.75 V | OFFSET075 | MEAN075 |
+
+The comparator's schematic before it was drawn (W 8 L 1 latch pmos, one
+tail, 2 fF wire estimates) read 3.38, 2.58 and 2.73 mV at the same common
+modes (comparator_offset, staircase, schematic).
+
+### Drawn comparator and plate reset
+
+| row (solcim_blocks) | limit | figure | source |
+|---|---|---|---|
+| offset sigma at 0.02 V, 30 samples | 0.8 LSB | 0.726 LSB | comparator_trip at tt, extracted cell |
+| offset without mismatch at 0.02 V | 0.1 LSB | 0 LSB | comparator_trip at tt, extracted cell |
+| offset sigma at 0.35 V, 30 samples, stretch | 2.0 mV | 3.49 mV, missed | comparator_trip at tt, extracted cell |
+| slower decision at 0.75 V, 0.25 LSB apart | 40 ns | 33.6 ns | comparator_latch at sf_cold, extracted cell |
+| wrong or unheld decisions | 0 | 0 at every corner | comparator_latch, extracted cell |
+| energy a decision at 0.35 V | 0.755 pJ | 0.742 pJ | comparator_energy at tt, extracted cell |
+| plate reset time constant on 2 pF | 10 ns | 6.05 ns | reset_settling at ss_cold, extracted cell |
+
+Extracted wiring at tt (signoff extract): 15.45 fF on each of dp and dn,
+8.18 fF on each of lp and ln, 21.18 fF on each input; the plate reset holds
+0.73 fF on its plate.
 
 ### Power and standby
 
@@ -146,7 +170,8 @@ The comparator's offset against its input common mode, over 30 samples at tt
 The capacitor array is 16 778 um2 as signoff reports it (solcim_array),
 22 x 22 units at a 5.5 um pitch with the dummy ring. The routed logic holds
 2 032 um2 of cells on a die of 5 476 um2, as the flow reports it (not a
-signoff figure). The bitcells, drivers, resets and comparator are not drawn.
+signoff figure). The comparator is 2 069 um2 and each plate reset 21.8 um2
+(solcim_blocks). The bitcells and plate drivers are not drawn.
 
 ### Open items
 
@@ -173,3 +198,5 @@ at tt.
 ![Code sigma against count](code_sigma.png)
 
 ![Drawn array](../layout/solcim_cap_array.png)
+
+![Drawn comparator](../layout/solcim_comparator.png)
