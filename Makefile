@@ -97,13 +97,13 @@ unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, which is printed once all end.
-# The column's configuration has most of the work and every core; the drawn cells' run on two
-# cores at a lower priority, so that they take the cores that the column's last benches leave.
+# The column's configuration has most of the work; the drawn cells' run at a lower priority, so
+# that they take the cores that the column's benches leave, most of them near its end.
 signoff: venv rtl netlists layout synth
 	@mkdir -p build/logs; rm -f build/logs/*.status; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		case $$name in solcim) run="$(SIGNOFF) run";; *) run="nice -n 10 $(SIGNOFF) run -j 2";; esac; \
+		case $$name in solcim) run="$(SIGNOFF) run";; *) run="nice -n 10 $(SIGNOFF) run";; esac; \
 		echo "== $$run $$config, log in build/logs/$$name.log"; \
 		( $$run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; \

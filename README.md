@@ -9,11 +9,13 @@ a plate of cap_mim_m3_1 units and read by a 7-bit SAR converter that compares
 it with a second plate of the same units. The target is under 1 uW at
 100 kS/s from a 1.62 to 1.98 V supply over 0 to 70 C.
 
-At 100 kS/s the column draws 0.959 uW against that 1 uW limit. The whole IP
-as a user integrates it draws 4.68 uW: the column, 0.209 uW in the kit cells
+At 100 kS/s the column draws 0.957 uW against that 1 uW limit. The whole IP
+as a user integrates it draws 4.77 uW: the column, 0.306 uW in the kit cells
 that carry the logic's outputs to the column, and 3.51 uW in the conversion
 logic, which the specification reports apart (column_power and sar_flow at
-tt, in the sign-off run below).
+tt, in the sign-off run below). The comparator takes about 0.517 uW of the
+column's power (0.739 pJ a decision, seven decisions a conversion), against
+0.511 uW on its schematic before it was drawn.
 
 ## Block diagram
 
@@ -42,61 +44,67 @@ tt, in the sign-off run below).
 Every column figure comes from a run in which every block is kit transistors
 and kit capacitors. The capacitor array, the comparator and the two plate
 resets are drawn and extracted (capacitance only) at each corner; the
-bitcells and plate drivers are schematics with estimated wire loads. The logic runs in ngspice's d_cosim behind kit standard cells, except
-in column_standby, which runs the synthesised logic as kit cells at
-transistor level. The figures below come from the sign-off run of .ci/run on
-a clean clone with /usr/bin/python3 first on PATH and an empty HOME (both
-configurations SIGNOFF PASS, 30.1 minutes of wall time on 8 cores), except
-the block figures, which come from `make blocks`, `make crossings` and
-`signoff sim signoff/solcim.toml comparator_offset --corner tt --at cm=...`
-with 30 samples. doc/datasheet.md gives every figure with its source, the
-model's records and the plots.
+bitcells and plate drivers are schematics with estimated wire loads. The
+logic runs in ngspice's d_cosim behind kit standard cells, except in
+column_standby, which runs the synthesised logic as kit cells at transistor
+level. The figures below come from the sign-off run of .ci/run on a clean
+clone with /usr/bin/python3 first on PATH and an empty HOME (all three
+configurations SIGNOFF PASS, 39.3 minutes of wall time on 8 cores), except
+driver_settling, which comes from `make blocks` on the schematic, and the
+comparator's offset at 0.75 V, from
+`signoff sim signoff/solcim_blocks.toml comparator_trip --corner tt --at cm=0.75 --samples 30`.
+doc/datasheet.md gives every figure with its source, the model's records and
+the plots.
 
 | row or bench | limit | figure | corners |
 |---|---|---|---|
 | function_tt, function_corners (column_function) | 0 wrong codes | 0 of 14 codes (8 read-backs, 4 products, then counts 120 and 105 after a rewrite) | tt, ss_cold, ff_hot, sf_cold, fs_hot |
-| inl_tt, inl_corners (column_transfer) | 1.0 LSB at tt, 1.5 LSB | 0 LSB; resolved by the residue 0.022 LSB at tt, 0.020 to 0.033 LSB over the corners | every corner |
+| inl_tt, inl_corners (column_transfer) | 1.0 LSB at tt, 1.5 LSB | 0 LSB; resolved by the residue 0.024 LSB at tt, 0.020 to 0.030 LSB over the corners | every corner |
 | transfer_codes (column_transfer), the project's own row | 0 wrong codes | 0 of 18 (the sweep, then counts 7 and 105) | every corner |
-| code_sigma (column_mismatch, 30 samples) | 0.64 LSB2, 0.8 LSB rms (stretch 0.25 LSB2, 0.5 LSB rms) | 0.262 LSB2, 0.512 LSB rms: mean -0.16 LSB, sigma 0.495 LSB; 17 of the 30 samples return 60; stretch missed | tt |
-| nominal_count60 (column_mismatch without mismatch), the project's own row | -0.1 to 0.1 LSB | -0.0125 LSB | tt |
-| power (column_power, 100 kS/s) | 1.0 uW | 0.959 uW at count 60: vdd 0.573, vref 0.386 (DAC drivers 0.254); 0.921 uW at count 120; interface cells 0.209 apart | tt |
+| code_sigma (column_mismatch, 30 samples) | 0.64 LSB2, 0.8 LSB rms (stretch 0.25 LSB2, 0.5 LSB rms) | 0.489 LSB2, 0.699 LSB rms: mean +0.015 LSB, sigma 0.711 LSB; 17 of the 30 samples return 60; stretch missed | tt |
+| nominal_count60 (column_mismatch without mismatch), the project's own row | -0.1 to 0.1 LSB | -0.0875 LSB | tt |
+| power (column_power, 100 kS/s) | 1.0 uW | 0.957 uW at count 60: vdd 0.570, vref 0.386 (DAC drivers 0.254); 0.926 uW at count 120; interface cells 0.306 apart | tt |
 | logic_power (sar_flow), reported apart | none | 3.51 uW at 100 kS/s, routed logic, gate-level workload | tt Liberty |
-| standby (column_standby) | 100 nA (stretch 20) | 9.64 nA: vdd 1.66, vref 0.11, logic supply 7.86 (synthesised logic and interface cells), stretch met | ff_hot |
-| model_agreement (model_agreement) | 0.3 LSB | 0.0141 LSB: resolved INL 0.0213 LSB from the model, 0.0215 LSB from the transistors | tt |
-| model_level_agreement (model_agreement), the project's own row | 0.1 LSB | 0.0091 LSB, the resolved levels before the fit | tt |
+| standby (column_standby) | 100 nA (stretch 20) | 9.74 nA: vdd 1.77, vref 0.11, logic supply 7.86 (synthesised logic and interface cells), stretch met | ff_hot |
+| model_agreement (model_agreement) | 0.3 LSB | 0.0107 LSB: resolved INL 0.0213 LSB from the model, 0.0320 LSB from the transistors | tt |
+| model_level_agreement (model_agreement), the project's own row | 0.1 LSB | 0.0131 LSB, the resolved levels before the fit | tt |
 | model_offset (model), the project's own row | -0.5 to 0.5 LSB | +0.027 LSB, the model's mean code error at count 60 over drawn patterns | tt |
 | logic_bench, logic_reset, logic_reset_spacing (sar_logic) | 0 failures, 0 unknowns, 40 ns | 0, 0, 50 ns | Icarus |
 | flow_routing, flow_setup, flow_hold (sar_flow) | 0, 0 ns, 0 ns | 0 violations, 8.94 ns setup and 0.242 ns hold slack | slow and fast Liberty, 5% derate |
-| comparator_offset_low_input (comparator_offset at 0.02 V, 30 samples) | 0.8 LSB, the project's own row | 0.604 LSB (3.38 mV), schematic | tt |
 | array_inl_tt, array_inl_corners (array_transfer, solcim_array) | 1.0 LSB at tt, 1.5 LSB | 0.034 LSB at tt, 0.026 at ss_cold, 0.040 at ff_hot, extracted | tt, ss_cold, ff_hot |
 | array_level (array_transfer), the project's own row | 0.1 LSB (aim 0.05) | 0.040 LSB at tt, 0.052 at ss_cold, 0.046 at ff_hot, extracted; aim missed at ss_cold | tt, ss_cold, ff_hot |
 | array_weight (array_transfer), the project's own row | 0.05 units | 0.022 units at tt, 0.020 at ss_cold, 0.024 at ff_hot (bdac6), extracted | tt, ss_cold, ff_hot |
 | array_cross_coupling (array_transfer), the project's own row | 0.15 LSB | 0.009 LSB at tt, 0.007 at ss_cold, 0.027 at ff_hot (bdac6), extracted | tt, ss_cold, ff_hot |
-| comparator_latch, 0.25 LSB split | 40 ns | worst 32.1 ns at sf_cold with 0.75 V inputs, every decision right, schematic | sf_cold, ss_cold, fs_hot |
-| comparator_energy | | 0.730 pJ a decision, schematic | tt |
-| comparator_noise (.noise estimate) | | 227 uV rms at the input, schematic | tt |
+| comparator_latch_time, comparator_energy, comparator_offset_sigma (solcim_blocks) | 40 ns, 0.755 pJ, 0.8 LSB | 34.0 ns at sf_cold, 0.739 pJ at tt, 0.708 LSB at 0.02 V, extracted comparator (next section) | sf_cold, tt |
+| comparator noise (.noise estimate of the model) | | 186 uV rms at the input, extracted comparator | tt |
 | driver_settling, 8 units to 0.1 LSB | 20 ns | worst 4.0 ns, schematic | sf_cold, ss_cold, fs_hot |
-| reset_settling | 10 ns | 6.05 ns time constant, 0.15 mV residue, schematic | ss_cold |
+| reset_settling (solcim_blocks) | 10 ns | 6.05 ns time constant, extracted reset | ss_cold |
 
 The planted faults are caught in the same run: swapped_dac_drivers by
 model_level_agreement (the transistors' levels up to 4 LSB from the model's,
 8 wrong codes in the sweep; it fails function_tt too, but the agreement
-bench is the shorter rerun), short_pair_device by model_offset, kept_trial_bit by
-logic_bench, and, in solcim_array, shifted_unit_pair by the centroid check,
+bench is the shorter rerun), dp_stub (a dp track 20 um longer on one half of
+the drawn comparator) by model_offset, kept_trial_bit by logic_bench, in
+solcim_blocks long_dp_route by comparator_offset_nominal, and, in
+solcim_array, shifted_unit_pair by the centroid check,
 swapped_dac_routes by LVS, column_route_under_dac by array_cross_coupling
 (0.27 to 0.39 LSB) and trim_on_column_trunk by array_level (0.16 to
 0.27 LSB, while the INL rows stay met).
 
 The comparator's offset depends on the input common mode, which follows the
-count. Over 30 samples at tt (comparator_offset, schematic, one LSB taken as
-5.60 mV at the plate):
+count. Over 30 samples at tt (comparator_trip, the drawn comparator alone
+and extracted, one LSB taken as 5.60 mV at the plate):
 
 | input common mode | offset sigma | mean |
 |---|---|---|
-| 0.02 V | 3.38 mV, 0.604 LSB | -0.60 mV |
-| 0.1 V | 3.04 mV, 0.543 LSB | -0.60 mV |
-| 0.35 V | 2.58 mV, 0.461 LSB | -0.40 mV |
-| 0.75 V | 2.73 mV, 0.488 LSB | -0.47 mV |
+| 0.02 V | 3.97 mV, 0.708 LSB | +0.22 mV |
+| 0.35 V | 3.39 mV, 0.605 LSB | -0.01 mV |
+| 0.75 V | 3.20 mV, 0.572 LSB | -0.10 mV |
+
+Before it was drawn, the comparator's schematic (W 8 L 1 latch pmos, one
+tail, 2 fF wire estimates) read 3.38, 2.58 and 2.73 mV at the same common
+modes (comparator_offset, staircase). The code error at count 60 grew with
+it: root mean square 0.699 LSB against 0.512 before.
 
 ### Drawn array
 
@@ -121,13 +129,11 @@ column at -0.31 LSB at count 60. The balance costs 0.011 uW of vref power
 at the plate from 5.78 to 5.60 mV (3 %), and the code sigma reads 0.495 LSB
 against 0.472 LSB before.
 
-The root mean square at count 60 misses the 0.5 LSB stretch by 0.012 LSB.
-The nominal column sits at -0.0125 LSB, so the -0.16 LSB mean of the 30
-samples is the mean of their own mismatch draws, -0.15 LSB, which is 1.7
-times the 0.09 LSB standard error of a 30-sample mean at a 0.495 LSB sigma.
-We do not aim the nominal offset at that draw. What would remove it is a
-smaller comparator offset, which shrinks the draws' spread and their mean
-together.
+With the comparator's schematic, the root mean square at count 60 missed the
+0.5 LSB stretch by 0.012 LSB (0.512 LSB, mean -0.16, sigma 0.495). With the
+drawn comparator it reads 0.699 LSB (mean +0.015, sigma 0.711), because the
+drawn cell's offset sigma at 0.35 V is 3.39 mV against 2.58 on the old
+schematic (next section).
 
 ### Drawn comparator and plate reset
 
@@ -154,9 +160,11 @@ extracted). A test checks that every drawn layer of the cell is its own
 image under the turn.
 
 Extracted at tt (signoff extract, capacitance only), the wiring holds 15.45
-fF on each of dp and dn, 8.18 fF on each of lp and ln, 21.18 fF on each
-input, 15.25 fF on tail, 9.91 fF on clkb, 9.15 fF on each output and 25.6 fF
-on clk. The plate reset's wiring holds 0.73 fF on its plate and 0.36 fF on
+fF on each of dp and dn, 8.96 fF on each of lp and ln, 20.92 fF on each
+input, 15.25 fF on tail, 9.99 fF on clkb, 8.86 fF on each output and 23.8 fF
+on clk. Each input keeps two gate tracks from the other side's output, and
+couples to it by 0.10 fF against 0.06 fF to its own side's; beside it, a
+held output put 0.25 LSB on the column's resolved levels (doc/failures.md). The plate reset's wiring holds 0.73 fF on its plate and 0.36 fF on
 each control; the column has one for each plate, so both plates see the same
 reset.
 
@@ -164,23 +172,24 @@ The drawn cells' own rows (solcim_blocks, each cell alone, extracted):
 
 | row | limit | figure | corners |
 |---|---|---|---|
-| comparator_offset_sigma (comparator_trip at 0.02 V, 30 samples) | 0.8 LSB | 0.726 LSB (4.07 mV) | tt |
+| comparator_offset_sigma (comparator_trip at 0.02 V, 30 samples) | 0.8 LSB | 0.708 LSB (3.97 mV) | tt |
 | comparator_offset_nominal (comparator_trip at 0.02 V, no mismatch) | 0.1 LSB | 0 LSB | tt |
-| comparator_offset_aim (comparator_trip at 0.35 V, 30 samples), stretch | 2.0 mV | 3.49 mV (0.624 LSB), missed | tt |
-| comparator_latch_time (comparator_latch at 0.75 V, 0.25 LSB apart) | 40 ns | 33.6 ns | sf_cold |
+| comparator_offset_aim (comparator_trip at 0.35 V, 30 samples), stretch | 2.0 mV | 3.39 mV (0.605 LSB), missed | tt |
+| comparator_latch_time (comparator_latch at 0.75 V, 0.25 LSB apart) | 40 ns | 34.0 ns | sf_cold |
 | comparator_decisions (comparator_latch) | 0 | 0 wrong or unheld decisions | every corner |
-| comparator_energy (comparator_energy at 0.35 V) | 0.755 pJ | 0.742 pJ a decision | tt |
+| comparator_energy (comparator_energy at 0.35 V) | 0.755 pJ | 0.739 pJ a decision | tt |
 | reset_settling (reset_settling on 2 pF) | 10 ns | 6.05 ns time constant | ss_cold |
 
 The fault long_dp_route, a dp track 6 um longer on one half only, moves the
-nominal offset to -2.29 mV (-0.41 LSB) and fails comparator_offset_nominal.
+nominal offset to -2.04 mV (-0.36 LSB, a run of comparator_trip on the
+patched layout) and fails comparator_offset_nominal.
 
 Drawn, the comparator first took 0.974 pJ a decision, and its sizes changed
 to meet the energy row: the latch pmos from W 8 L 1 to W 4 L 0.5, the tail
 as two L 2.5 halves, the clkb inverters beside the resets, and one clkb for
 both halves, whose split had given each side's resets their own release time
 and an offset sigma of 1.07 LSB at 0.02 V (doc/failures.md). The offset aim
-of 2.0 mV at 0.35 V is missed by 1.49 mV. Sizing runs on the schematic show
+of 2.0 mV at 0.35 V is missed by 1.39 mV. Sizing runs on the schematic show
 that the aim and the energy row cannot both be met with these devices: a
 pair of 40 um2 a side reached 1.81 mV but took 0.810 pJ and 42 ns at
 sf_cold, and every um2 of pair a side cost 5 to 7 fJ a decision (ten
@@ -188,16 +197,16 @@ candidates, 30 samples each).
 
 ### Run time
 
-column_mismatch takes about 4 minutes of CPU a sample with the extracted
-array, and its 31 runs (30 samples and the nominal column) are most of the
-sign-off run. The two configurations run side by side, and the whole of
-.ci/run on a clean clone with an empty HOME took 29.7, 30.1 and
-31.5 minutes in three runs on 8 cores, against the aim of 30. The planted
-faults took 271 to 299 s of that, most of it function_tt rerun under
-swapped_dac_drivers after the other rows had ended. That fault is now aimed
-at model_level_agreement, whose transistor sweep runs in four parts side by
-side and took 109 s in a separate run. The array's configuration takes about
-a minute beside the column's.
+column_mismatch takes about 3 minutes of CPU a sample with the extracted
+array and comparator, and its 31 runs (30 samples and the nominal column) are
+most of the sign-off run; column_function and column_transfer at five
+corners take most of the rest. The three configurations run side by side.
+The whole of .ci/run on a clean clone with an empty HOME took 34.5 minutes
+with all three at full priority (the column's configuration 30.5 minutes of
+benches and 3.3 of faults) and 39.3 minutes with the drawn cells' on two
+cores, against the aim of 30: drawn, the comparator's extracted netlist
+slows every column deck. The Makefile now runs the drawn cells' and the
+array's configurations at a lower priority on every core.
 signoff/pending lists what is still open, and is empty.
 
 ## Sign-off

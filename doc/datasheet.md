@@ -23,8 +23,8 @@ signoff/solcim.toml, signoff/solcim_array.toml and signoff/solcim_blocks.toml
 in .ci/run on a clean clone, in which all three configurations end in
 SIGNOFF PASS.
 
-At 100 kS/s the column draws 0.959 uW (limit 1.0 uW). The whole IP draws
-4.68 uW: the column, 0.209 uW in the interface cells that carry the logic's
+At 100 kS/s the column draws 0.957 uW (limit 1.0 uW). The whole IP draws
+4.77 uW: the column, 0.306 uW in the interface cells that carry the logic's
 outputs to the column, and 3.51 uW in the conversion logic (column_power and
 sar_flow at tt). The model's histograms come
 from a `signoff sim signoff/solcim.toml model --corner tt` run of the same
@@ -85,8 +85,8 @@ their current is reported with the logic.
 | wrong codes, 8 read-backs, 4 products, counts 120 and 105 | 0 of 14 at every corner | column_function, transistors, extracted array |
 | code INL, counts 0 to 120 in steps of 8 at 1 MS/s, endpoint fit | 0 LSB at every corner (limits 1.0 at tt, 1.5) | column_transfer, transistors, extracted array |
 | wrong codes of the same run, counts 7 and 105 appended | 0 of 18 at every corner | column_transfer, transistors, extracted array |
-| INL resolved by the residue, same sweep | 0.022 LSB at tt, 0.020 at ss_cold, 0.033 at ff_hot, 0.025 at sf_cold, 0.027 at fs_hot | column_transfer, transistors, extracted array |
-| the model's resolved INL, same sweep | 0.0213 LSB, within 0.0141 LSB of the transistors' after the fit and 0.0091 LSB before it (limits 0.3 and 0.1) | model_agreement, model |
+| INL resolved by the residue, same sweep | 0.024 LSB at tt, 0.020 at ss_cold, 0.030 at ff_hot, 0.023 at sf_cold, 0.023 at fs_hot | column_transfer, transistors, extracted array, comparator and resets |
+| the model's resolved INL, same sweep | 0.0213 LSB, within 0.0107 LSB of the transistors' after the fit and 0.0131 LSB before it (limits 0.3 and 0.1) | model_agreement, model |
 | INL and DNL over all 121 counts, the sweep's patterns | 0.024 LSB and 0.027 LSB at most | model |
 | gain error | +0.009 %, from the end points of the resolved levels | model |
 | the array alone: INL, level error with no fit, group weight error | 0.034 LSB, 0.040 LSB, 0.022 units at tt; worst 0.040 LSB, 0.052 LSB, 0.024 units over tt, ss_cold and ff_hot | array_transfer (solcim_array), extracted array |
@@ -97,21 +97,22 @@ The code error is the error of the code step at a count, as the vref_dac
 search of column_mismatch finds it, so it keeps every offset of a sample. The
 specification's code-sigma rows hold its root mean square about the ideal
 code. The model takes its comparator sigma from its own 30 mismatch samples
-at each common mode, five to a run with seeds of their own. They read higher
-than the transistors' 30-sample runs (3.39 against 2.58 mV at 0.35 V), so the
-model's code sigma lies above the transistors'.
+of the extracted comparator at each common mode, five to a run with seeds of
+their own: 4.53, 4.11, 3.59 and 3.22 mV at 0.02, 0.1, 0.35 and 0.75 V,
+against 3.97 and 3.39 mV from comparator_trip's 30 samples at 0.02 and
+0.35 V.
 
 | figure | value | source |
 |---|---|---|
-| code error at count 60, offset included, no trim, root mean square | 0.512 LSB (0.262 LSB2) over 30 samples (limit 0.8 LSB, stretch 0.5 LSB missed) | column_mismatch, transistors, extracted array |
-| mean and sigma of the same samples | -0.16 LSB and 0.495 LSB | column_mismatch |
+| code error at count 60, offset included, no trim, root mean square | 0.699 LSB (0.489 LSB2) over 30 samples (limit 0.8 LSB, stretch 0.5 LSB missed) | column_mismatch, transistors, extracted array, comparator and resets |
+| mean and sigma of the same samples | +0.015 LSB and 0.711 LSB | column_mismatch |
 | samples that convert count 60 to 60 | 17 of 30 | column_mismatch |
-| code error at count 60 without mismatch | -0.0125 LSB (the project's limit +-0.1) | column_mismatch, nominal run |
-| the model's code error at count 60, root mean square, mean and sigma | 0.623 LSB, +0.083 LSB and 0.618 LSB from mismatch; 0.620 LSB sigma with the noise estimate | model, 400 dice |
+| code error at count 60 without mismatch | -0.0875 LSB (the project's limit +-0.1) | column_mismatch, nominal run |
+| the model's code error at count 60, root mean square and sigma | 0.669 LSB and 0.664 LSB from mismatch; 0.665 LSB sigma with the noise estimate | model, 400 dice |
 | the model's offset at count 60, drawn patterns | +0.027 LSB (the project's limit +-0.5) | model |
-| the model's code sigma against count | 0.68 LSB at most over counts 0 to 120 | model, 400 dice at each count |
-| comparator noise at the input | 227 uV rms (0.040 LSB), an estimate from .noise | comparator_noise, schematic |
-| conversions that return their count | 100 % on the nominal column, 58.9 % with a mismatch die for each pattern | model, 200 patterns at each count |
+| the model's code sigma against count | 0.83 LSB at most over counts 0 to 120 | model, 400 dice at each count |
+| comparator noise at the input | 186 uV rms (0.033 LSB), an estimate from .noise | model, extracted comparator |
+| conversions that return their count | 100 % on the nominal column, 55.0 % with a mismatch die for each pattern | model, 200 patterns at each count |
 
 The drawn comparator's offset against its input common mode, over 30
 samples at tt (comparator_trip, extracted cell alone, the mean of the trip
@@ -121,9 +122,9 @@ plate; 0.02 and 0.35 V from the sign-off run, 0.75 V from
 
 | input common mode | offset sigma | mean |
 |---|---|---|
-| 0.02 V | 4.07 mV, 0.726 LSB | +0.29 mV |
-| 0.35 V | 3.49 mV, 0.624 LSB | +0.07 mV |
-| 0.75 V | OFFSET075 | MEAN075 |
+| 0.02 V | 3.97 mV, 0.708 LSB | +0.22 mV |
+| 0.35 V | 3.39 mV, 0.605 LSB | -0.01 mV |
+| 0.75 V | 3.20 mV, 0.572 LSB | -0.10 mV |
 
 The comparator's schematic before it was drawn (W 8 L 1 latch pmos, one
 tail, 2 fF wire estimates) read 3.38, 2.58 and 2.73 mV at the same common
@@ -133,27 +134,28 @@ modes (comparator_offset, staircase, schematic).
 
 | row (solcim_blocks) | limit | figure | source |
 |---|---|---|---|
-| offset sigma at 0.02 V, 30 samples | 0.8 LSB | 0.726 LSB | comparator_trip at tt, extracted cell |
+| offset sigma at 0.02 V, 30 samples | 0.8 LSB | 0.708 LSB | comparator_trip at tt, extracted cell |
 | offset without mismatch at 0.02 V | 0.1 LSB | 0 LSB | comparator_trip at tt, extracted cell |
-| offset sigma at 0.35 V, 30 samples, stretch | 2.0 mV | 3.49 mV, missed | comparator_trip at tt, extracted cell |
-| slower decision at 0.75 V, 0.25 LSB apart | 40 ns | 33.6 ns | comparator_latch at sf_cold, extracted cell |
+| offset sigma at 0.35 V, 30 samples, stretch | 2.0 mV | 3.39 mV, missed | comparator_trip at tt, extracted cell |
+| slower decision at 0.75 V, 0.25 LSB apart | 40 ns | 34.0 ns | comparator_latch at sf_cold, extracted cell |
 | wrong or unheld decisions | 0 | 0 at every corner | comparator_latch, extracted cell |
-| energy a decision at 0.35 V | 0.755 pJ | 0.742 pJ | comparator_energy at tt, extracted cell |
+| energy a decision at 0.35 V | 0.755 pJ | 0.739 pJ | comparator_energy at tt, extracted cell |
 | plate reset time constant on 2 pF | 10 ns | 6.05 ns | reset_settling at ss_cold, extracted cell |
 
 Extracted wiring at tt (signoff extract): 15.45 fF on each of dp and dn,
-8.18 fF on each of lp and ln, 21.18 fF on each input; the plate reset holds
+8.96 fF on each of lp and ln, 20.92 fF on each input; the plate reset holds
 0.73 fF on its plate.
 
 ### Power and standby
 
 | figure | value | source |
 |---|---|---|
-| average power at 100 kS/s, count 60 (act 0x55 on full weights) | 0.959 uW: vdd 0.573, vref 0.386 (limit 1.0); vref was 0.377 uW before the array's balance | column_power, transistors, extracted array |
-| average power at 100 kS/s, count 120 | 0.921 uW | column_power |
-| the logic's interface cells, count 60 | 0.209 uW, apart | column_power |
+| average power at 100 kS/s, count 60 (act 0x55 on full weights) | 0.957 uW: vdd 0.570, vref 0.386 (limit 1.0); 0.959 uW with the comparator's schematic | column_power, transistors, extracted array, comparator and resets |
+| average power at 100 kS/s, count 120 | 0.926 uW | column_power |
+| the comparator's share | about 0.517 uW (0.739 pJ a decision, seven a conversion); 0.511 uW on its schematic | comparator_energy, extracted and schematic |
+| the logic's interface cells, count 60 | 0.306 uW, apart; 0.209 uW before the comparator was drawn, whose clock inverters are two halves with 23.8 fF of clk wiring | column_power |
 | the logic at 100 kS/s, clock gated while idle | 3.51 uW, apart | sar_flow, routed netlist at the tt Liberty with a gate-level workload |
-| standby at ff_hot, clock stopped, weights held | 9.64 nA: vdd 1.67, vref 0.11, logic supply 7.86 (limit 100, stretch 20) | column_standby, transistors with the synthesised logic, extracted array |
+| standby at ff_hot, clock stopped, weights held | 9.74 nA: vdd 1.77, vref 0.11, logic supply 7.86 (limit 100, stretch 20) | column_standby, transistors with the synthesised logic, extracted array, comparator and resets |
 
 ### Logic
 
@@ -176,13 +178,14 @@ signoff figure). The comparator is 2 069 um2 and each plate reset 21.8 um2
 ### Open items
 
 Every binding row of the specification is met, and signoff/pending is
-empty. The code-sigma stretch is missed by 0.012 LSB rms. The nominal column
-sits at -0.0125 LSB at count 60, so the samples' -0.16 LSB mean is their own
-mismatch draw, and a smaller comparator offset would remove it. The array's
-level aim of 0.05 LSB is missed at ss_cold by 0.002 LSB. The logic's power
-has no limit. It is almost four times the column's, and a second clock gate
-for the registers that change once a conversion would be the next cut.
-Power is the row with the thinnest margin (0.959 of 1.0 uW).
+empty. The code-sigma stretch is missed: 0.699 LSB rms against 0.5, since
+the drawn comparator's offset sigma at 0.35 V is 3.39 mV against an aim of
+2.0 mV, which sizing runs show is out of reach within its energy row. The
+nominal column sits at -0.0875 LSB at count 60, near its row's 0.1 LSB. The
+array's level aim of 0.05 LSB is missed at ss_cold by 0.002 LSB. The
+logic's power has no limit. It is almost four times the column's, and a
+second clock gate for the registers that change once a conversion would be
+the next cut. Power is the row with the thinnest margin (0.957 of 1.0 uW).
 
 ## Plots
 

@@ -334,8 +334,13 @@ samples. Three tries are recorded, and the best is 0.512 LSB.
   1 fF and spread the weights to 0.026 units.
 
 The rest of the error is the comparator's offset (2.58 mV sigma at 0.35 V
-over 30 samples, comparator_offset on the schematic, against a 5.60 mV LSB),
-which the drawn comparator is sized to cut.
+over 30 samples, comparator_offset on the schematic, against a 5.60 mV LSB).
+The drawn comparator did not cut it: its offset sigma at 0.35 V is 3.39 mV
+(comparator_trip, extracted cell), and the root mean square at count 60 is
+0.699 LSB (0.489 LSB2) in the sign-off run with every drawn cell extracted.
+Sizing runs on the schematic (ten candidates, 30 samples each) found no size
+that reaches the 2.0 mV aim at 0.35 V within the energy row: 40 um2 a side
+reached 1.81 mV at 0.810 pJ and 42 ns at sf_cold.
 
 ## Drawn comparator over its energy row
 The energy a decision (comparator_energy at tt, extracted cell) is held
@@ -368,7 +373,8 @@ cell.
   cut to 0.45 um in a well and 1.0 um across a well edge: 0.778 pJ,
   28.2 ns. The offset sigma at 0.02 V was then 1.07 LSB (next entry).
 - One clkb for both halves and tail halves of L 2.5: 0.742 pJ, 33.6 ns.
-  The row is met.
+  The row is met, and with the inputs' gate tracks moved away from the
+  outputs (next entries but one) 0.739 pJ and 34.0 ns.
 
 ## Drawn comparator's offset from a clkb a side
 With each half's clkb inverter driving only its own side's resets, the
@@ -380,4 +386,18 @@ reads as an input. Tail halves from W 0.42 to 0.6 um and L 1.5 gave 1.55 to
 1.64 LSB, so the tail was not the cause. Both clkb inverters now drive one
 net, joined by a vertical through the centre: 0.62 LSB on the schematic
 without wires, and 0.726 LSB at 0.02 V and 0.624 LSB at 0.35 V on the
-extracted cell with L 2.5 tail halves.
+extracted cell with L 2.5 tail halves (0.708 and 0.605 LSB once the inputs'
+tracks moved, next entry).
+
+## Held comparator output beside the other side's input
+With the drawn comparator in the column, model_level_agreement read
+0.244 LSB against 0.1 in a clean-clone sign-off run: the transistors'
+resolved levels sat 0.25 LSB high at counts 0, 32, 64 and 96 and within
+0.01 LSB of the model elsewhere. The outp gate track ran in the slot beside
+the inn track over about 10 um, so each input coupled 0.94 fF to the other
+side's output and 0.06 fF to its own (signoff extract). The NOR latch holds
+its output between decisions, and on the floating plates that coupling
+gives a step of about 1.6 fC each way with the last decision. The gate
+tracks now run clkb, outp, lp, clk, inn, inp from the row up; the couplings
+are 0.10 and 0.06 fF, and column_transfer at tt resolves the sweep to
+0.024 LSB INL.
