@@ -325,10 +325,10 @@ schematics. Figures quoted in a row before the comparator was drawn say so.
        comparator was drawn). The drawn comparator has a row of its own on
        its energy a decision, within 0.755 pJ: the first drawing took
        0.974 pJ, and after its sizes and routes changed (failures note) the
-       extracted cell takes 0.742 pJ. With the array, comparator and resets
+       extracted cell takes 0.739 pJ. With the array, comparator and resets
        drawn the column draws 0.957 uW (vdd 0.570, vref 0.386), and the
-       interface cells 0.311 uW, up from 0.209, for the comparator's clock
-       inverters in two halves and 25.6 fF of clk wiring.
+       interface cells 0.306 uW, up from 0.209, for the comparator's clock
+       inverters in two halves and 23.8 fF of clk wiring.
      - power at tt (solcim); comparator_energy at tt (solcim_blocks).
 
 Checked and found sound in the first reading: the half unit keeps its ratio
