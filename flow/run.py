@@ -10,7 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-CONVERSIONS = 8
+PERIODS = 8                          # 10 us each
+WORKLOADS = {"binary": 1, "fourbit": 4}   # conversions a period
+GROUPS = ("clock", "sequential", "combinational")
 
 
 class Failed(Exception):
@@ -76,29 +78,44 @@ def main():
         setup.append(number(r"^worst slack max (\S+)", text, log))
         hold.append(number(r"^worst slack min (\S+)", text, log))
 
-    # WORKLOAD
+    # WORKLOADS
     # Zero-delay cells and a unit delay in every flop, so the clock tree's buffers cannot race the data.
     models = kit / "verilog"
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(work / "power_bench.vvp"),
          str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v"), design["NETLIST"],
          str(FLOW / "power_bench.sv")], work / "iverilog.log")
-    vcd = work / "power_bench.vcd"
-    text = run(["vvp", "-n", str(work / "power_bench.vvp"), f"+vcd={vcd}"], work / "vvp.log")
-    if number(r"^conversions = (\d+)", text, work / "vvp.log") != CONVERSIONS:
-        raise Failed(f"the workload finished the wrong number of conversions; see {work}/vvp.log")
+    powers = {}
+    for workload, planes in WORKLOADS.items():
+        vcd = work / f"power_{workload}.vcd"
+        log = work / f"vvp_{workload}.log"
+        text = run(["vvp", "-n", str(work / "power_bench.vvp"), f"+vcd={vcd}", f"+planes={planes}"], log)
+        if number(r"^conversions = (\d+)", text, log) != PERIODS * planes:
+            raise Failed(f"the {workload} workload finished the wrong number of conversions; see {log}")
 
-    # POWER
-    log = work / "sta_power.log"
-    text = run(["sta", "-no_init", "-no_splash", "-exit", str(FLOW / "report.tcl")], log,
-               env=os.environ | design | {"LIBERTY": str(kit / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"), "VCD": str(vcd)})
-    if number(r"^Annotated (\d+) pin activities", text, log) == 0:
-        raise Failed(f"the workload annotated no pin; see {log}")
-    power = number(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", text, log)
+        # POWER
+        log = work / f"sta_power_{workload}.log"
+        text = run(["sta", "-no_init", "-no_splash", "-exit", str(FLOW / "report.tcl")], log,
+                   env=os.environ | design | {"LIBERTY": str(kit / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
+                                              "VCD": str(vcd)})
+        if number(r"^Annotated (\d+) pin activities", text, log) == 0:
+            raise Failed(f"the {workload} workload annotated no pin; see {log}")
+        powers[workload] = {group: number(rf"^{group.capitalize()}\s+\S+\s+\S+\s+\S+\s+(\S+)", text, log)
+                            for group in GROUPS}
+        powers[workload]["total"] = number(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", text, log)
 
     print(f"route_violations = {violations:g}")
     print(f"setup_slack_ns = {min(setup):.4f}")
     print(f"hold_slack_ns = {min(hold):.4f}")
-    print(f"logic_power_uw = {power * 1e6:.4f}")
+    print(f"logic_power_uw = {powers['binary']['total'] * 1e6:.4f}")
+    for group in GROUPS:
+        print(f"logic_{group}_uw = {powers['binary'][group] * 1e6:.4f}")
+    print(f"logic_power_fourbit_uw = {powers['fourbit']['total'] * 1e6:.4f}")
+    # cells of the routed netlist: flops, latches, clock gates (the RTL's OR gates) and delay cells
+    netlist = Path(design["NETLIST"]).read_text()
+    for kind, pattern in (("flops", r"df\w+"), ("latches", r"dlx\w+"), ("clock_gates", r"or2b\w+"),
+                          ("delay_cells", r"(?:clkdly|dlygate|dlymetal)\w+")):
+        cells = re.findall(rf"^\s*sky130_fd_sc_hd__{pattern}\s", netlist, re.M)
+        print(f"logic_{kind} = {len(cells)}")
 
 
 if __name__ == "__main__":

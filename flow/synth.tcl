@@ -1,6 +1,7 @@
 yosys -import
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set out [expr {[info exists ::env(SYNTH_DIR)] ? $::env(SYNTH_DIR) : "build/logic"}]
 
 # READ
 # The kit's cells are read first, so the RTL may instantiate them by name.
@@ -23,6 +24,6 @@ opt_clean
 
 # CHECK AND WRITE
 check -assert
-tee -o build/logic/cells.txt stat -liberty $liberty
-write_verilog -noattr build/logic/solcim_sar.v
-write_json build/logic/solcim_sar.json
+tee -o $out/cells.txt stat -liberty $liberty
+write_verilog -noattr $out/solcim_sar.v
+write_json $out/solcim_sar.json

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -47,3 +48,64 @@ def test_a_source_that_does_not_compile_fails(tmp_path):
     source.write_text("module broken;\n    initial begin\nendmodule\n")
     with pytest.raises(run_logic.CheckError, match="exited"):
         run_logic.simulate("broken", [source], ["failures"], tmp_path)
+
+
+# DONE IN THE SYNTHESISED NETLIST
+
+KIT = "sky130_fd_sc_hd__"
+
+
+def netlist(folder, cells, done_bit=10):
+    """A Yosys JSON netlist of solcim_sar whose done port is net done_bit; cells: name -> (type, pins)."""
+    module = {"ports": {"done": {"direction": "output", "bits": [done_bit]}}, "cells": {}}
+    for name, (kind, pins) in cells.items():
+        module["cells"][name] = {
+            "type": KIT + kind,
+            "port_directions": {pin: direction for pin, (direction, _) in pins.items()},
+            "connections": {pin: [bit] for pin, (_, bit) in pins.items()},
+        }
+    path = folder / "solcim_sar.json"
+    path.write_text(json.dumps({"modules": {"solcim_sar": module}}))
+    return path
+
+
+FLOP = ("dfrtp_1", {"CLK": ("input", 2), "D": ("input", 3), "RESET_B": ("input", 4), "Q": ("output", 5)})
+
+
+def test_done_straight_from_a_flop_has_no_gate(tmp_path):
+    assert run_logic.done_gates(netlist(tmp_path, {"done_flop": FLOP}, done_bit=5)) == 0
+
+
+def test_buffers_after_the_flop_are_not_gates(tmp_path):
+    cells = {"done_flop": FLOP, "port_buffer": ("buf_1", {"A": ("input", 5), "X": ("output", 10)})}
+    assert run_logic.done_gates(netlist(tmp_path, cells)) == 0
+
+
+def test_a_decode_before_done_counts(tmp_path):
+    cells = {"done_flop": FLOP, "inverter": ("inv_1", {"A": ("input", 5), "Y": ("output", 6)}),
+             "port_buffer": ("buf_1", {"A": ("input", 6), "X": ("output", 10)})}
+    assert run_logic.done_gates(netlist(tmp_path, cells)) == 1
+
+
+def test_a_gate_of_several_inputs_before_done_fails(tmp_path):
+    cells = {"step_decode": ("and4_1", {"A": ("input", 1), "B": ("input", 2), "C": ("input", 3),
+                                        "D": ("input", 4), "X": ("output", 10)})}
+    with pytest.raises(run_logic.CheckError, match="4 inputs"):
+        run_logic.done_gates(netlist(tmp_path, cells))
+
+
+def test_done_from_a_port_fails(tmp_path):
+    with pytest.raises(run_logic.CheckError, match="no flop"):
+        run_logic.done_gates(netlist(tmp_path, {}))
+
+
+def test_a_netlist_without_done_fails(tmp_path):
+    path = tmp_path / "solcim_sar.json"
+    path.write_text(json.dumps({"modules": {"solcim_sar": {"ports": {}, "cells": {}}}}))
+    with pytest.raises(run_logic.CheckError, match="no done port"):
+        run_logic.done_gates(path)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(run_logic.CheckError):
+        run_logic.done_gates(tmp_path / "absent.json")

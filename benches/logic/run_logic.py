@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import json
 import os
 import re
 import shutil
@@ -11,6 +12,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 RTL = ROOT / "rtl" / "solcim_sar.sv"
+SYNTHESIS = ROOT / "flow" / "synth.tcl"
+KIT = "sky130_fd_sc_hd__"
 CELL_FILES = ("primitives.v", "sky130_fd_sc_hd.v")
 TIME_LIMIT = 600                     # s for each compile or run
 SHOWN_LINES = 20
@@ -81,6 +84,57 @@ def simulate(top, sources, names, folder):
     return figures
 
 
+def driver(module, bit):
+    """The cell and its type that drive one bit of the synthesised module, or None for a port."""
+    for name, cell in module["cells"].items():
+        for pin, direction in cell.get("port_directions", {}).items():
+            if direction == "output" and bit in cell["connections"].get(pin, []):
+                return name, cell
+    return None
+
+
+def done_gates(netlist):
+    """Cells other than buffers between done and the flop that drives it, in Yosys's JSON netlist."""
+    try:
+        module = json.loads(Path(netlist).read_text())["modules"]["solcim_sar"]
+        bit = module["ports"]["done"]["bits"][0]
+    except (OSError, ValueError, KeyError, IndexError) as error:
+        raise CheckError(f"no done port in {netlist}: {error}") from None
+    gates = 0
+    for _ in range(len(module["cells"]) + 1):
+        found = driver(module, bit)
+        if found is None:
+            raise CheckError(f"done reaches no flop in {netlist}")
+        name, cell = found
+        kind = cell["type"].removeprefix(KIT)
+        if kind.startswith("df"):
+            return gates
+        if not kind.startswith(("buf_", "clkbuf_")):
+            gates += 1
+        inputs = [pin for pin, direction in cell["port_directions"].items() if direction == "input"]
+        if len(inputs) != 1:
+            raise CheckError(f"done passes {name}, a {kind} with {len(inputs)} inputs, before any flop")
+        bit = cell["connections"][inputs[0]][0]
+    raise CheckError(f"done goes round a loop in {netlist}")
+
+
+def synthesise(folder):
+    """The logic through the synthesis that the standby bench uses, into folder."""
+    if shutil.which("yosys") is None:
+        raise CheckError("yosys is not on the path")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        result = subprocess.run(["yosys", "-q", "-l", str(folder / "synth.log"), "-c", str(SYNTHESIS)],
+                                cwd=ROOT, env=os.environ | {"SYNTH_DIR": str(folder)}, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True, timeout=TIME_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"synthesis ran past {TIME_LIMIT} s")
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.splitlines()[-SHOWN_LINES:])
+        raise CheckError(f"synthesis exited with {result.returncode}:\n{tail}")
+    return folder / "solcim_sar.json"
+
+
 def run_all(folder):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -88,6 +142,7 @@ def run_all(folder):
     figures = {}
     for top, sources, names in RUNS:
         figures.update(simulate(top, sources, names, folder))
+    figures["done_gates"] = str(done_gates(synthesise(folder / "synth")))
     return figures
 
 
@@ -104,9 +159,8 @@ def main():
     except CheckError as error:
         print(f"run_logic: {error}", file=sys.stderr)
         return 1
-    for _, _, names in RUNS:
-        for name in names:
-            print(f"{name} = {figures[name]}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 0
 
 

@@ -4,7 +4,7 @@
 module sar_reset;
 
     localparam integer COPIES = 4;
-    localparam integer WIDTH = 27;   // output bits of one copy
+    localparam integer WIDTH = 38;   // output bits of one copy
 
     // COPIES
     // 0: clock running from power-up
@@ -14,37 +14,41 @@ module sar_reset;
     logic [COPIES-1:0] clk;
     logic [COPIES-1:0] rst_n;
     logic [COPIES-1:0] start;
+    logic [COPIES-1:0] accumulate;
     logic [COPIES-1:0] dec;
     logic [7:0]        act [COPIES];
     wire  [WIDTH-1:0]  outputs [COPIES];
 
     for (genvar copy = 0; copy < COPIES; copy++) begin : copies
-        wire [7:0] act_row;
-        wire       eval;
-        wire [6:0] dac;
-        wire       rst;
-        wire       rstb;
-        wire       comp_clk;
-        wire [6:0] code;
-        wire       done;
+        wire [7:0]  act_row;
+        wire        eval;
+        wire [6:0]  dac;
+        wire        rst;
+        wire        rstb;
+        wire        comp_clk;
+        wire [6:0]  code;
+        wire [10:0] sum;
+        wire        done;
 
         solcim_sar dut (
-            .clk      (clk[copy]),
-            .rst_n    (rst_n[copy]),
-            .start    (start[copy]),
-            .act      (act[copy]),
-            .dec      (dec[copy]),
-            .act_row  (act_row),
-            .eval     (eval),
-            .dac      (dac),
-            .rst      (rst),
-            .rstb     (rstb),
-            .comp_clk (comp_clk),
-            .code     (code),
-            .done     (done)
+            .clk        (clk[copy]),
+            .rst_n      (rst_n[copy]),
+            .start      (start[copy]),
+            .accumulate (accumulate[copy]),
+            .act        (act[copy]),
+            .dec        (dec[copy]),
+            .act_row    (act_row),
+            .eval       (eval),
+            .dac        (dac),
+            .rst        (rst),
+            .rstb       (rstb),
+            .comp_clk   (comp_clk),
+            .code       (code),
+            .sum        (sum),
+            .done       (done)
         );
 
-        assign outputs[copy] = {act_row, eval, dac, rst, rstb, comp_clk, code, done};
+        assign outputs[copy] = {act_row, eval, dac, rst, rstb, comp_clk, code, sum, done};
     end
 
     // CHECKS
@@ -65,8 +69,9 @@ module sar_reset;
 
     // Known inputs for the copies released from reset.
     task automatic settle_inputs(input integer copy);
-        start[copy] = 1'b0;
-        act[copy]   = 8'd0;
+        start[copy]      = 1'b0;
+        accumulate[copy] = 1'b0;
+        act[copy]        = 8'd0;
         dec[copy]   = 1'b0;
     endtask
 
@@ -93,8 +98,9 @@ module sar_reset;
         for (int copy = 0; copy < COPIES; copy++)
             unknown_seen[copy] = '0;
         rst_n = 'x;
-        start = 'x;
-        dec   = 'x;
+        start      = 'x;
+        accumulate = 'x;
+        dec        = 'x;
         for (int copy = 0; copy < COPIES; copy++)
             act[copy] = 'x;
 
@@ -118,8 +124,9 @@ module sar_reset;
                 #10 rst_n[3] = 1'b0;
                 settle_inputs(3);
                 #110 rst_n[3] = 1'b1;
-                #20 start[3] = 1'b1;
+                #40 start[3] = 1'b1;
                 act[3] = 'x;
+                accumulate[3] = 1'bx;
                 #100 start[3] = 1'b0;
                 dec[3] = 1'bx;
 
