@@ -75,16 +75,18 @@ layout: $(if $(PYTHON_EXE),,venv)
 	$$python layout/draw_plate_reset.py build/gds/solcim_plate_reset.gds
 
 # WHOLE COLUMN AT THE TYPICAL CORNER
-# make column WEIGHTS=3,12,5,10,15,0,9,14 ACT=0xa5 converts the user's own weights and activations.
+# make column WEIGHTS=3,12,5,10,15,0,9,14 ACT=0xa5 converts the user's own weights and activations,
+# and ACT4=15,0,7,3,12,1,9,4 four-bit activations bit-serially.
 column: venv
-ifeq ($(strip $(WEIGHTS)$(ACT)),)
+ifeq ($(strip $(WEIGHTS)$(ACT)$(ACT4)),)
 	@echo "column: the whole column on transistors at tt, default weights, 14 conversions; about 4 minutes before the codes print"
 	@$(MAKE) --no-print-directory rtl layout
 	$(SIGNOFF) sim signoff/solcim.toml column_function --corner tt --out build/column
 	cat build/column/spec/column_function/tt/post.log
 else
-	@$(PYTHON) benches/stimulus.py $(if $(WEIGHTS),--weights "$(WEIGHTS)") $(if $(ACT),--act "$(ACT)") $(USER_STIMULUS)
-	@echo "column: the whole column on transistors at tt; about 30 s, and 10 s more for each further activation"
+	@$(PYTHON) benches/stimulus.py $(if $(WEIGHTS),--weights "$(WEIGHTS)") $(if $(ACT),--act "$(ACT)") \
+		$(if $(ACT4),--act4 "$(ACT4)") $(USER_STIMULUS)
+	@echo "column: the whole column on transistors at tt; about 30 s, and 10 s more for each further conversion"
 	@$(MAKE) --no-print-directory rtl layout
 	$(SIGNOFF) sim signoff/solcim.toml column_user --corner tt --out build/column
 	cat build/column/spec/column_user/tt/post.log

@@ -12,6 +12,7 @@ rvref vref_source vref 100
 rclk clk_drive clk_pin 1k
 rrst_n rst_n_drive rst_n_pin 1k
 rstart start_drive start_pin 1k
+raccumulate accumulate_drive accumulate_pin 1k
 ract0 act0_drive act0_pin 1k
 ract1 act1_drive act1_pin 1k
 ract2 act2_drive act2_pin 1k
@@ -41,15 +42,17 @@ rblb3 blb3_drive blb3 1k
 * The clock and the decision enter the logic through kit cells on its supply.
 xclk_buffer clk_pin 0 0 vlogic vlogic clk_logic sky130_fd_sc_hd__clkbuf_1
 xdec_buffer dec 0 0 vlogic vlogic dec_logic sky130_fd_sc_hd__buf_1
-ainputs [clk_logic rst_n_pin start_pin act7_pin act6_pin act5_pin act4_pin act3_pin act2_pin act1_pin act0_pin dec_logic]
-+ [d_clk d_rst_n d_start d_act7 d_act6 d_act5 d_act4 d_act3 d_act2 d_act1 d_act0 d_dec] to_logic
+ainputs [clk_logic rst_n_pin start_pin accumulate_pin act7_pin act6_pin act5_pin act4_pin act3_pin act2_pin act1_pin act0_pin
++ dec_logic]
++ [d_clk d_rst_n d_start d_accumulate d_act7 d_act6 d_act5 d_act4 d_act3 d_act2 d_act1 d_act0 d_dec] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * CONVERSION LOGIC
-asar [d_clk d_rst_n d_start d_act7 d_act6 d_act5 d_act4 d_act3 d_act2 d_act1 d_act0 d_dec]
+asar [d_clk d_rst_n d_start d_accumulate d_act7 d_act6 d_act5 d_act4 d_act3 d_act2 d_act1 d_act0 d_dec]
 + [d_act_row7 d_act_row6 d_act_row5 d_act_row4 d_act_row3 d_act_row2 d_act_row1 d_act_row0 d_eval
 + d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_rst d_rstb d_comp_clk
-+ d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done] solcim_sar
++ d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++ d_sum10 d_sum9 d_sum8 d_sum7 d_sum6 d_sum5 d_sum4 d_sum3 d_sum2 d_sum1 d_sum0 d_done] solcim_sar
 .model solcim_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/solcim_sar.vvp"]
 
 * LOGIC OUTPUTS
@@ -80,9 +83,11 @@ xbuffer_rstb l_rstb 0 0 vlogic vlogic rstb sky130_fd_sc_hd__buf_2
 xbuffer_comp_clk l_comp_clk 0 0 vlogic vlogic comp_clk sky130_fd_sc_hd__buf_2
 
 * CODE READ-OUT
-* code and done leave the logic for the bench alone.
-areadout [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done]
-+ [code6 code5 code4 code3 code2 code1 code0 done] to_bench
+* code, sum and done leave the logic for the bench alone.
+areadout [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++ d_sum10 d_sum9 d_sum8 d_sum7 d_sum6 d_sum5 d_sum4 d_sum3 d_sum2 d_sum1 d_sum0 d_done]
++ [code6 code5 code4 code3 code2 code1 code0
++ sum10 sum9 sum8 sum7 sum6 sum5 sum4 sum3 sum2 sum1 sum0 done] to_bench
 .model to_bench dac_bridge out_low=0 out_high=1 t_rise=0.2n t_fall=0.2n
 
 * COLUMN

@@ -12,6 +12,7 @@ rvref vref_source vref 100
 rclk clk_drive clk_pin 1k
 rrst_n rst_n_drive rst_n_pin 1k
 rstart start_drive start_pin 1k
+raccumulate accumulate_drive accumulate_pin 1k
 ract0 act0_drive act0_pin 1k
 ract1 act1_drive act1_pin 1k
 ract2 act2_drive act2_pin 1k
@@ -44,12 +45,14 @@ xdec_buffer dec 0 0 vlogic vlogic dec_logic sky130_fd_sc_hd__buf_1
 
 * CONVERSION LOGIC
 * The synthesised netlist (make synth) at transistor level on the logic supply. Its pins follow
-* the RTL's port order. code and done swing to the logic supply here, not to 1 V as from d_cosim.
+* the RTL's port order. code, sum and done swing to the logic supply here, not to 1 V as from d_cosim.
 .include $ROOT/build/logic/solcim_sar.spice
-xlogic clk_logic rst_n_pin start_pin act7_pin act6_pin act5_pin act4_pin act3_pin act2_pin act1_pin act0_pin dec_logic
+xlogic clk_logic rst_n_pin start_pin accumulate_pin act7_pin act6_pin act5_pin act4_pin act3_pin act2_pin act1_pin act0_pin
++ dec_logic
 + l_act_row7 l_act_row6 l_act_row5 l_act_row4 l_act_row3 l_act_row2 l_act_row1 l_act_row0 l_eval
 + l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0 l_rst l_rstb l_comp_clk
-+ code6 code5 code4 code3 code2 code1 code0 done vlogic 0 solcim_sar
++ code6 code5 code4 code3 code2 code1 code0
++ sum10 sum9 sum8 sum7 sum6 sum5 sum4 sum3 sum2 sum1 sum0 done vlogic 0 solcim_sar
 
 * LOGIC OUTPUTS
 * Each output drives the column through a buffer on the logic supply.

@@ -14,6 +14,8 @@ import stimulus  # noqa: E402
 from model import equations, extracted  # noqa: E402
 
 CODE_BITS = 7
+SUM_BITS = 11
+SUM_FULL = 2047
 LOGIC_LOW = 0.2
 LOGIC_HIGH = 0.8
 
@@ -50,7 +52,7 @@ def code_at(time, bits, at):
     """bits: columns from the most significant down, read at 0 and 1 V."""
     levels = sample(time, bits, at)
     if np.any((levels > LOGIC_LOW) & (levels < LOGIC_HIGH)):
-        raise MeasurementError(f"code bits between levels at {at:g} s: {levels}")
+        raise MeasurementError(f"bits between levels at {at:g} s: {levels}")
     code = 0
     for level in levels:
         code = 2 * code + int(level >= LOGIC_HIGH)
@@ -108,28 +110,54 @@ def step_error(probes, count):
 
 # BENCHES
 
+# A code bench writes the code bits, the sum bits, done and both plates, in that order.
+CODE_COLUMNS = CODE_BITS + SUM_BITS + 3
+
+
 def conversion_codes(schedule, path):
-    time, values = read_wrdata(path, CODE_BITS + 3)
+    """Codes, sums and plates (column, DAC) of each conversion, read in its cycle 9."""
+    time, values = read_wrdata(path, CODE_COLUMNS)
     codes = [code_at(time, values[:, :CODE_BITS], conversion.code_time)
              for conversion in schedule.conversions]
-    done = [sample(time, values[:, CODE_BITS], conversion.code_time)[0]
+    sums = [code_at(time, values[:, CODE_BITS:CODE_BITS + SUM_BITS], conversion.code_time)
+            for conversion in schedule.conversions]
+    done = [sample(time, values[:, CODE_BITS + SUM_BITS], conversion.code_time)[0]
             for conversion in schedule.conversions]
     if min(done) < LOGIC_HIGH:
         raise MeasurementError("done is low where a code is read")
-    plates = [sample(time, values[:, CODE_BITS + 1:], conversion.residue_time)
+    plates = [sample(time, values[:, CODE_BITS + SUM_BITS + 1:], conversion.residue_time)
               for conversion in schedule.conversions]
-    return codes, np.array(plates)
+    return codes, sums, np.array(plates)
+
+
+def expected_sums(schedule):
+    """The sum after each conversion: its count, or the count added to twice the sum before."""
+    sums, total = [], 0
+    for conversion in schedule.conversions:
+        total = min(2 * total + conversion.count, SUM_FULL) if conversion.accumulate else conversion.count
+        sums.append(total)
+    return sums
+
 
 
 def code_report(schedule, path):
-    codes, _ = conversion_codes(schedule, path)
+    """Each code against its count, each sum against the expected one, and each vector's sum against its product."""
+    codes, sums, _ = conversion_codes(schedule, path)
     errors = 0
-    for conversion, code in zip(schedule.conversions, codes):
+    for conversion, code, total, expected in zip(schedule.conversions, codes, sums, expected_sums(schedule)):
         wrong = code != conversion.count
         errors += wrong
-        print(f"conversion act 0x{conversion.act:02x} count {conversion.count} code {code}"
-              + (" WRONG" if wrong else ""))
+        print(f"conversion act 0x{conversion.act:02x}{' accumulate' if conversion.accumulate else ''}"
+              f" count {conversion.count} code {code} sum {total} expected {expected}"
+              + (" WRONG" if wrong else "") + (" WRONG SUM" if total != expected else ""))
     print(f"errors = {errors}")
+    print(f"wrong_sums = {sum(total != expected for total, expected in zip(sums, expected_sums(schedule)))}")
+    for vector in schedule.vectors:
+        total = sums[vector.last]
+        print(f"vector {','.join(map(str, vector.activations))} on weights {','.join(map(str, vector.weights))}:"
+              f" sum {total} expected {vector.product}" + ("" if total == vector.product else " WRONG"))
+    if schedule.vectors:
+        print(f"wrong_vectors = {sum(sums[vector.last] != vector.product for vector in schedule.vectors)}")
 
 
 def function_report(folder):
@@ -144,9 +172,41 @@ def user_report(folder):
     code_report(schedule, folder / "column_user.txt")
 
 
+# The supply file of a bit-serial bench: currents of vdd, vref and the logic supply, then vdd and vref.
+SUPPLY_COLUMNS = 5
+
+
+def vector_energies(schedule, path):
+    """Energy from vdd and vref, and from the interface cells' supply, over each vector's four conversions, in pJ."""
+    time, values = read_wrdata(path, SUPPLY_COLUMNS)
+    column_power = -(values[:, 0] * values[:, 3] + values[:, 1] * values[:, 4])
+    interface_power = -values[:, 2] * values[:, 3]
+    energies = []
+    for vector in schedule.vectors:
+        begin = schedule.conversions[vector.last - stimulus.PLANES + 1].accept
+        end = schedule.conversions[vector.last].accept + stimulus.CYCLES * stimulus.PERIOD
+        if not time[0] <= begin < end <= time[-1]:
+            raise MeasurementError(f"the vector from {begin:g} to {end:g} s lies outside the run")
+        inside = (time >= begin) & (time <= end)
+        energies.append(tuple(np.trapezoid(np.interp(np.r_[begin, time[inside], end], time, power),
+                                           np.r_[begin, time[inside], end]) * 1e12
+                              for power in (column_power, interface_power)))
+    return energies
+
+
+def bitserial_report(folder, name):
+    schedule = stimulus.SCHEDULES[name]
+    code_report(schedule, folder / f"{name}.txt")
+    energies = vector_energies(schedule, folder / f"{name}_supply.txt")
+    for vector, (column, interface) in zip(schedule.vectors, energies):
+        print(f"vector sum {vector.product}: column {column:.2f} pJ, interface cells {interface:.2f} pJ")
+    print(f"vector_energy_pj = {np.mean([column for column, _ in energies]):.3f}")
+    print(f"vector_interface_pj = {np.mean([interface for _, interface in energies]):.3f}")
+
+
 def transfer_report(folder):
     schedule = stimulus.SCHEDULES["column_transfer"]
-    codes, plates = conversion_codes(schedule, folder / "column_transfer.txt")
+    codes, _, plates = conversion_codes(schedule, folder / "column_transfer.txt")
     counts = [conversion.count for conversion in schedule.conversions]
     sweep = len(schedule.sweep)
     if schedule.conversions[:sweep] != schedule.sweep:
@@ -422,6 +482,8 @@ def search_checks_report(folder):
 REPORTS = {"function": function_report, "transfer": transfer_report, "array": array_report,
            "mismatch": mismatch_report,
            "mismatch_low": mismatch_low_report, "power": power_report, "user": user_report,
+           "bitserial": lambda folder: bitserial_report(folder, "column_bitserial"),
+           "bitserial_corners": lambda folder: bitserial_report(folder, "column_bitserial_corners"),
            "search_checks": search_checks_report}
 
 if __name__ == "__main__":

@@ -14,8 +14,11 @@ EDGE = 1e-9
 CLOCK_EDGE = 0.5e-9
 CYCLES = 10
 WRITE = 50e-9
+LAUNCH = 10e-9                                     # host inputs change this long after a rising edge
 PROBES = 9
 FULL_WEIGHT = 15
+FULL_ACTIVATION = 15                               # four-bit activations
+PLANES = 4
 
 # the full product, 68, sets the top code bit
 FUNCTION_WEIGHTS = [3, 12, 5, 10, 15, 0, 9, 14]
@@ -27,13 +30,20 @@ LOW_COUNT_ROWS = [4, 7, 8, 7, 8, 7, 8, 7]
 LOW_COUNT_ACT = 0x01
 USER_FOLDER = "build/column_stimulus"
 
+# four-bit vectors, row 0 first: two mixed, one on plane 3 alone, and full scale (1800) on full weights
+SERIAL_WEIGHTS = FUNCTION_WEIGHTS
+SERIAL_MIXED = [[9, 4, 15, 0, 7, 12, 3, 10], [6, 13, 1, 8, 14, 5, 11, 2]]
+SERIAL_PLANE3 = [8, 0, 8, 8, 0, 8, 0, 8]
+SERIAL_FULL = [FULL_ACTIVATION] * ROWS
+
 
 @dataclass
 class Conversion:
-    accept: float          # rising clock edge that accepts start
+    accept: float             # rising clock edge that accepts start
     act: int
     count: int
-    in_sweep: bool = True  # False for a code check that the INL fit leaves out
+    in_sweep: bool = True     # False for a code check that the INL fit leaves out
+    accumulate: bool = False  # adds the code to twice the previous sum
 
     @property
     def code_time(self):
@@ -45,6 +55,17 @@ class Conversion:
 
 
 @dataclass
+class Vector:
+    weights: list
+    activations: list      # eight values 0 to 15, row 0 first
+    last: int = None       # index of the conversion of plane 0
+
+    @property
+    def product(self):
+        return sum(weight * activation for weight, activation in zip(self.weights, self.activations))
+
+
+@dataclass
 class Schedule:
     name: str
     stop: float
@@ -52,8 +73,9 @@ class Schedule:
     preset: list = None                            # weights at time zero
     writes: list = field(default_factory=list)     # (time, row, weight)
     clock_stop: float = None
-    act_changes: bool = False                      # act moves away from its vector between accepts
+    act_changes: bool = False                      # act and accumulate move away between accepts
     window: tuple = None                           # power integration
+    vectors: list = field(default_factory=list)    # four-bit vectors among the conversions
 
     @property
     def sweep(self):
@@ -78,36 +100,65 @@ def next_edge(time):
     return -(-round(time * 1e12) // round(PERIOD * 1e12)) * PERIOD
 
 
-def written_schedule(name, weights, acts, rewrites=()):
-    """Weights written one row at a time from a preset opposite to each, then conversions.
+def plane_act(activations, plane):
+    """The activation bits of one plane of four-bit activations."""
+    return sum((value >> plane & 1) << row for row, value in enumerate(activations))
 
-    rewrites: (weights, acts) written through the same port after the conversions
-    before them, each followed by its own conversions.
+
+def written_schedule(name, phases):
+    """Weights written one row at a time, then conversions back to back.
+
+    phases: (weights, acts, vectors) in order. The first weights are written over
+    a preset opposite to each; later weights are written through the same port
+    where they change, after the conversions before them. Each act is one
+    binary conversion and each vector four, plane 3 first.
     """
-    writes = [(2e-7 + row * WRITE, row, weight) for row, weight in enumerate(weights)]
-    accepts = [8e-7 + index * CYCLES * PERIOD for index in range(len(acts))]
-    pairs = list(zip(accepts, acts))
-    for later_weights, later_acts in rewrites:
-        start = pairs[-1][0] + CYCLES * PERIOD + 5e-8
-        writes += [(start + row * WRITE, row, weight) for row, weight in enumerate(later_weights)]
-        first = next_edge(writes[-1][0] + WRITE)
-        pairs += [(first + index * CYCLES * PERIOD, act) for index, act in enumerate(later_acts)]
-    preset = [FULL_WEIGHT - weight for weight in weights]
-    schedule = Schedule(name, pairs[-1][0] + CYCLES * PERIOD + 5e-8, [], preset, writes, act_changes=True)
-    schedule.conversions = [Conversion(accept, act, count_of(schedule.weights_at(accept), act))
-                            for accept, act in pairs]
+    writes, pairs, vectors, weights = [], [], [], None
+    first = 8e-7
+    for phase_weights, acts, phase_vectors in phases:
+        if phase_weights != weights:
+            start = 2e-7 if weights is None else pairs[-1][0] + CYCLES * PERIOD + 5e-8
+            writes += [(start + row * WRITE, row, weight) for row, weight in enumerate(phase_weights)]
+            if weights is not None:
+                first = next_edge(writes[-1][0] + WRITE)
+            weights = phase_weights
+        elif pairs:
+            first = pairs[-1][0] + CYCLES * PERIOD
+        planes = [(act, False) for act in acts]
+        for activations in phase_vectors:
+            planes += [(plane_act(activations, plane), plane < PLANES - 1) for plane in reversed(range(PLANES))]
+        for index, (act, accumulate) in enumerate(planes):
+            pairs.append((first + index * CYCLES * PERIOD, act, accumulate))
+        for number, activations in enumerate(phase_vectors):
+            vectors.append(Vector(list(weights), list(activations),
+                                  len(pairs) - 1 - PLANES * (len(phase_vectors) - 1 - number)))
+    preset = [FULL_WEIGHT - weight for weight in phases[0][0]]
+    schedule = Schedule(name, pairs[-1][0] + CYCLES * PERIOD + 5e-8, [], preset, writes, act_changes=True,
+                        vectors=vectors)
+    schedule.conversions = [Conversion(accept, act, count_of(schedule.weights_at(accept), act), accumulate=accumulate)
+                            for accept, act, accumulate in pairs]
     return schedule
 
 
 def function_schedule():
     acts = [1 << row for row in range(ROWS)] + FUNCTION_PRODUCTS
     # every cell starts opposite to the weight it is written with
-    return written_schedule("column_function", FUNCTION_WEIGHTS, acts,
-                            rewrites=[([FULL_WEIGHT] * ROWS, TOP_PRODUCTS)])
+    return written_schedule("column_function", [(FUNCTION_WEIGHTS, acts, []),
+                                                ([FULL_WEIGHT] * ROWS, TOP_PRODUCTS, [])])
 
 
-def user_schedule(weights, acts):
-    return written_schedule("column_user", weights, acts)
+def user_schedule(weights, acts, vectors=()):
+    return written_schedule("column_user", [(weights, acts, list(vectors))])
+
+
+def bitserial_corners_schedule():
+    return written_schedule("column_bitserial_corners", [(SERIAL_WEIGHTS, [], SERIAL_MIXED[:1]),
+                                                         ([FULL_WEIGHT] * ROWS, [], [SERIAL_FULL])])
+
+
+def bitserial_schedule():
+    # the two vectors that the typical corner adds to those of every corner
+    return written_schedule("column_bitserial", [(SERIAL_WEIGHTS, [], SERIAL_MIXED[1:] + [SERIAL_PLANE3])])
 
 
 def transfer_schedule():
@@ -159,7 +210,8 @@ def standby_schedule():
 
 SCHEDULES = {schedule.name: schedule for schedule in
              (function_schedule(), transfer_schedule(), mismatch_schedule(),
-              mismatch_low_schedule(), power_schedule(), standby_schedule())}
+              mismatch_low_schedule(), power_schedule(), standby_schedule(),
+              bitserial_schedule(), bitserial_corners_schedule())}
 
 
 # SOURCES
@@ -187,24 +239,33 @@ def clock(schedule):
     return f"vclk clk_drive 0 pwl({text})"
 
 
-def act_levels(schedule, row):
+def host_levels(schedule, level_of):
+    """A host input launched after the rising edge before each accept and changed after the accept.
+
+    The logic gates its clock with start, so the host changes every input while clk is high.
+    """
     levels = []
     for conversion in schedule.conversions:
-        bit = conversion.act >> row & 1
-        levels.append((conversion.accept - PERIOD / 2, bit))
-        if schedule.act_changes:
-            levels.append((conversion.accept + PERIOD / 2, 1 - bit))
-        else:
-            levels.append((conversion.accept + PERIOD / 2, 0))
+        level = level_of(conversion)
+        levels.append((conversion.accept - PERIOD + LAUNCH, level))
+        levels.append((conversion.accept + LAUNCH, 1 - level if schedule.act_changes else 0))
     if schedule.act_changes:
-        levels.append((schedule.conversions[-1].accept + PERIOD / 2 + 2 * PERIOD, 0))
+        levels.append((schedule.conversions[-1].accept + LAUNCH + 2 * PERIOD, 0))
     return levels
+
+
+def act_levels(schedule, row):
+    return host_levels(schedule, lambda conversion: conversion.act >> row & 1)
+
+
+def accumulate_levels(schedule):
+    return host_levels(schedule, lambda conversion: int(conversion.accumulate))
 
 
 def start_levels(schedule):
     levels = []
     for conversion in schedule.conversions:
-        levels += [(conversion.accept - PERIOD / 2, 1), (conversion.accept + PERIOD / 2, 0)]
+        levels += [(conversion.accept - PERIOD + LAUNCH, 1), (conversion.accept + LAUNCH, 0)]
     return levels
 
 
@@ -236,6 +297,7 @@ def stimulus(schedule):
     lines.append(clock(schedule))
     lines.append(pwl("rst_n", "rst_n_drive", [(1.5e-7, 1)]))
     lines.append(pwl("start", "start_drive", start_levels(schedule)))
+    lines.append(pwl("accumulate", "accumulate_drive", accumulate_levels(schedule)))
     lines.append("")
     lines.append("* ACTIVATIONS")
     for row in range(ROWS):
@@ -258,6 +320,7 @@ def stimulus(schedule):
 # USER RUN
 
 WEIGHT = re.compile(r"[0-9]{1,2}")
+ACTIVATION = WEIGHT
 ACT = re.compile(r"0[xX][0-9a-fA-F]{1,2}|[0-9]{1,3}")
 
 
@@ -281,20 +344,39 @@ def parse_acts(text):
     return acts
 
 
-def write_user(folder, weights, acts):
+def parse_vectors(text):
+    """Four-bit activations: eight values 0 to 15 a vector, row 0 first, vectors apart by /."""
+    vectors = []
+    for vector_text in text.split("/"):
+        fields = [field_text.strip() for field_text in vector_text.split(",")]
+        if len(fields) != ROWS:
+            raise ValueError(f"ACT4 needs {ROWS} activations a vector separated by commas, got {len(fields)}: "
+                             f"{vector_text!r}")
+        for field_text in fields:
+            if not ACTIVATION.fullmatch(field_text) or int(field_text) > FULL_ACTIVATION:
+                raise ValueError(f"four-bit activation {field_text!r} is not a whole number from 0 to "
+                                 f"{FULL_ACTIVATION}")
+        vectors.append([int(field_text) for field_text in fields])
+    return vectors
+
+
+def write_user(folder, weights, acts, vectors=()):
     folder.mkdir(parents=True, exist_ok=True)
-    schedule = user_schedule(weights, acts)
+    schedule = user_schedule(weights, acts, vectors)
     # the deck takes its stop time from here, since the count of conversions is the user's
     text = stimulus(schedule) + f".csparam stop_time = {schedule.stop:.6g}\n"
     (folder / "column_user.spice").write_text(text)
-    (folder / "column_user.json").write_text(json.dumps({"weights": weights, "acts": acts}) + "\n")
+    settings = {"weights": weights, "acts": acts, "vectors": [list(vector) for vector in vectors]}
+    (folder / "column_user.json").write_text(json.dumps(settings) + "\n")
 
 
 def read_user(folder):
     """The user's schedule, from the file that write_user left beside its stimulus."""
     settings = json.loads((Path(folder) / "column_user.json").read_text())
+    vectors = settings.get("vectors", [])
     return user_schedule(parse_weights(",".join(str(weight) for weight in settings["weights"])),
-                         parse_acts(",".join(str(act) for act in settings["acts"])))
+                         parse_acts(",".join(str(act) for act in settings["acts"])) if settings["acts"] else [],
+                         parse_vectors("/".join(",".join(map(str, vector)) for vector in vectors)) if vectors else [])
 
 
 def main(arguments):
@@ -302,9 +384,10 @@ def main(arguments):
     parser.add_argument("folder", nargs="?", type=Path, default=Path(__file__).with_name("stimulus"))
     parser.add_argument("--weights", help="eight weights 0 to 15, row 0 first: a user run")
     parser.add_argument("--act", help="activations 0 to 0xff, commas between them: a user run")
+    parser.add_argument("--act4", help="four-bit activations, eight 0 to 15 a vector, vectors apart by /: a user run")
     options = parser.parse_args(arguments)
 
-    if options.weights is None and options.act is None:
+    if options.weights is None and options.act is None and options.act4 is None:
         options.folder.mkdir(parents=True, exist_ok=True)
         for name, schedule in SCHEDULES.items():
             (options.folder / f"{name}.spice").write_text(stimulus(schedule))
@@ -312,13 +395,16 @@ def main(arguments):
 
     try:
         weights = FUNCTION_WEIGHTS if options.weights is None else parse_weights(options.weights)
-        acts = [0xFF] if options.act is None else parse_acts(options.act)
+        vectors = [] if options.act4 is None else parse_vectors(options.act4)
+        acts = [0xFF] if options.act is None and not vectors else parse_acts(options.act) if options.act else []
     except ValueError as error:
         print(f"stimulus.py: {error}", file=sys.stderr)
         return 2
-    write_user(options.folder, weights, acts)
+    write_user(options.folder, weights, acts, vectors)
     for act in acts:
         print(f"act 0x{act:02x} expects count {count_of(weights, act)}")
+    for vector in vectors:
+        print(f"four-bit activations {','.join(map(str, vector))} expect sum {Vector(weights, vector).product}")
     return 0
 
 

@@ -109,7 +109,7 @@ def transfer(header, netlist, folder):
     counts, codes, col, dac = [], [], [], []
     for index, part in enumerate(parts):
         try:
-            found, plates = measure.conversion_codes(part, folder / f"part{index}" / "column_transfer.txt")
+            found, _, plates = measure.conversion_codes(part, folder / f"part{index}" / "column_transfer.txt")
         except measure.MeasurementError as error:
             raise blocks.BlockRunError(f"column transfer part {index}: {error}") from None
         counts += [conversion.count for conversion in part.conversions]

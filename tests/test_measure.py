@@ -174,16 +174,21 @@ def test_search_report_without_a_readable_search_fails(tmp_path, capsys, log):
 
 # WAVEFORMS
 
-def write_codes(path, schedule, codes, done=1.0, plates=None):
-    """plates: (column, DAC) volts held through each conversion's last cycle, 0.3 V by default."""
+def write_codes(path, schedule, codes, done=1.0, plates=None, sums=None):
+    """plates: (column, DAC) volts held through each conversion's last cycle, 0.3 V by default.
+
+    sums: the sum after each conversion, its code by default.
+    """
     time = np.linspace(0, schedule.stop, 20001)
     columns = []
-    for bit in range(measure.CODE_BITS - 1, -1, -1):
-        level = np.zeros_like(time)
-        for conversion, code in zip(schedule.conversions, codes):
-            window = (time > conversion.accept + 9 * stimulus.PERIOD) & (time < conversion.accept + 10 * stimulus.PERIOD)
-            level[window] = code >> bit & 1
-        columns.append(level)
+    for values, bits in ((codes, measure.CODE_BITS), (codes if sums is None else sums, measure.SUM_BITS)):
+        for bit in range(bits - 1, -1, -1):
+            level = np.zeros_like(time)
+            for conversion, value in zip(schedule.conversions, values):
+                window = ((time > conversion.accept + 9 * stimulus.PERIOD)
+                          & (time < conversion.accept + 10 * stimulus.PERIOD))
+                level[window] = value >> bit & 1
+            columns.append(level)
     columns.append(np.full_like(time, done))
     for plate in range(2):
         level = np.full_like(time, 0.3)
@@ -199,8 +204,9 @@ def test_codes_are_read_at_their_conversions(tmp_path):
     schedule = stimulus.SCHEDULES["column_function"]
     expected = [conversion.count for conversion in schedule.conversions]
     write_codes(tmp_path / "codes.txt", schedule, expected)
-    codes, _ = measure.conversion_codes(schedule, tmp_path / "codes.txt")
+    codes, sums, _ = measure.conversion_codes(schedule, tmp_path / "codes.txt")
     assert codes == expected
+    assert sums == expected
 
 
 def test_low_done_fails(tmp_path):
@@ -208,6 +214,109 @@ def test_low_done_fails(tmp_path):
     write_codes(tmp_path / "codes.txt", schedule, [0] * len(schedule.conversions), done=0.0)
     with pytest.raises(measure.MeasurementError):
         measure.conversion_codes(schedule, tmp_path / "codes.txt")
+
+
+# BIT-SERIAL SUMS
+
+def conversions(counts, accumulates):
+    return stimulus.Schedule("sums", 1e-5, [stimulus.Conversion(index * 1e-6, 0, count, accumulate=accumulate)
+                                            for index, (count, accumulate) in enumerate(zip(counts, accumulates))])
+
+
+def test_sums_double_and_add_plane_by_plane():
+    schedule = conversions([120, 56, 3, 100, 7], [False, True, True, False, True])
+    assert measure.expected_sums(schedule) == [120, 296, 595, 100, 207]
+
+
+def test_sums_saturate_and_start_afresh():
+    schedule = conversions([120] * 6 + [60], [False] + [True] * 5 + [False])
+    assert measure.expected_sums(schedule) == [120, 360, 840, 1800, 2047, 2047, 60]
+
+
+def serial_run(folder, name, wrong=()):
+    """A bit-serial bench's code file, each sum right except at the conversions in wrong."""
+    schedule = stimulus.SCHEDULES[name]
+    counts = [conversion.count for conversion in schedule.conversions]
+    sums = [total + 1 if index in wrong else total for index, total in enumerate(measure.expected_sums(schedule))]
+    write_codes(folder / f"{name}.txt", schedule, counts, sums=sums)
+    return schedule
+
+
+def test_vectors_end_at_their_products():
+    for name in ("column_bitserial", "column_bitserial_corners"):
+        schedule = stimulus.SCHEDULES[name]
+        sums = measure.expected_sums(schedule)
+        assert [sums[vector.last] for vector in schedule.vectors] == [vector.product for vector in schedule.vectors]
+    assert [vector.product for vector in stimulus.SCHEDULES["column_bitserial"].vectors] == [596, 256]
+    assert [vector.product for vector in stimulus.SCHEDULES["column_bitserial_corners"].vectors] == [422, 1800]
+
+
+def test_right_sums_give_no_wrong_sum(tmp_path, capsys):
+    schedule = serial_run(tmp_path, "column_bitserial")
+    measure.code_report(schedule, tmp_path / "column_bitserial.txt")
+    figures = printed_figures(capsys)
+    assert figures["wrong_sums"] == 0 and figures["wrong_vectors"] == 0 and figures["errors"] == 0
+
+
+@pytest.mark.parametrize("wrong, sums, vectors", [((1,), 1, 0), ((3,), 1, 1), ((3, 7), 2, 2), ((0, 5, 6), 3, 0)])
+def test_each_wrong_sum_counts(tmp_path, capsys, wrong, sums, vectors):
+    schedule = serial_run(tmp_path, "column_bitserial", wrong)
+    measure.code_report(schedule, tmp_path / "column_bitserial.txt")
+    figures = printed_figures(capsys)
+    assert figures["wrong_sums"] == sums and figures["wrong_vectors"] == vectors
+
+
+def test_sums_missing_from_the_file_fail(tmp_path):
+    schedule = stimulus.SCHEDULES["column_bitserial"]
+    time = np.linspace(0, schedule.stop, 101)
+    np.savetxt(tmp_path / "codes.txt", np.column_stack([time, np.zeros_like(time)] * (measure.CODE_BITS + 3)))
+    with pytest.raises(measure.MeasurementError):
+        measure.conversion_codes(schedule, tmp_path / "codes.txt")
+
+
+def write_supply(path, schedule, vdd_amps=-1e-6, vref_amps=-0.5e-6, logic_amps=-0.2e-6, vdd=1.8, vref=1.2, stop=None):
+    time = np.linspace(0, schedule.stop if stop is None else stop, 40001)
+    columns = [np.full_like(time, value) for value in (vdd_amps, vref_amps, logic_amps, vdd, vref)]
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+
+
+def test_vector_energy_integrates_power_over_four_conversions(tmp_path):
+    schedule = stimulus.SCHEDULES["column_bitserial"]
+    write_supply(tmp_path / "supply.txt", schedule)
+    energies = measure.vector_energies(schedule, tmp_path / "supply.txt")
+    # 1.8 uW from vdd and 0.6 uW from vref over 4 us, 0.36 uW in the interface cells
+    assert len(energies) == len(schedule.vectors)
+    for column, interface in energies:
+        assert column == pytest.approx(9.6, rel=1e-3)
+        assert interface == pytest.approx(1.44, rel=1e-3)
+
+
+def test_vector_energy_counts_each_supply_at_its_own_volts(tmp_path):
+    schedule = stimulus.SCHEDULES["column_bitserial_corners"]
+    write_supply(tmp_path / "supply.txt", schedule, vdd_amps=0.0, vref_amps=-1e-6, logic_amps=0.0)
+    energies = measure.vector_energies(schedule, tmp_path / "supply.txt")
+    assert [column for column, _ in energies] == pytest.approx([4.8, 4.8], rel=1e-3)
+
+
+def test_vector_energy_of_a_run_cut_short_fails(tmp_path):
+    schedule = stimulus.SCHEDULES["column_bitserial_corners"]
+    write_supply(tmp_path / "supply.txt", schedule, stop=schedule.stop / 2)
+    with pytest.raises(measure.MeasurementError):
+        measure.vector_energies(schedule, tmp_path / "supply.txt")
+
+
+def test_vector_energy_without_its_file_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.vector_energies(stimulus.SCHEDULES["column_bitserial"], tmp_path / "absent.txt")
+
+
+def test_bitserial_report_prints_sums_and_energy(tmp_path, capsys):
+    serial_run(tmp_path, "column_bitserial_corners")
+    write_supply(tmp_path / "column_bitserial_corners_supply.txt", stimulus.SCHEDULES["column_bitserial_corners"])
+    measure.bitserial_report(tmp_path, "column_bitserial_corners")
+    figures = printed_figures(capsys)
+    assert figures["wrong_sums"] == 0
+    assert figures["vector_energy_pj"] == pytest.approx(9.6, rel=1e-3)
 
 
 STEP_VOLTS = 5.6e-3
@@ -319,7 +428,8 @@ def deck_stop(name):
     return float(stops[0]) * 1e-6
 
 
-@pytest.mark.parametrize("name", ["column_transfer", "column_power"])
+@pytest.mark.parametrize("name", ["column_transfer", "column_power", "column_function", "column_bitserial",
+                                  "column_bitserial_corners"])
 def test_deck_runs_to_the_end_of_its_schedule(name):
     assert deck_stop(name) == pytest.approx(stimulus.SCHEDULES[name].stop, abs=1e-12)
 
@@ -354,6 +464,40 @@ def test_accepts_fall_on_rising_clock_edges():
         for conversion in schedule.conversions:
             cycles = conversion.accept / stimulus.PERIOD
             assert cycles == pytest.approx(round(cycles), abs=1e-6)
+
+
+def test_bitserial_converts_plane_3_first_back_to_back():
+    for name in ("column_bitserial", "column_bitserial_corners"):
+        schedule = stimulus.SCHEDULES[name]
+        for vector in schedule.vectors:
+            planes = schedule.conversions[vector.last - stimulus.PLANES + 1:vector.last + 1]
+            assert [conversion.accumulate for conversion in planes] == [False, True, True, True]
+            assert [conversion.act for conversion in planes] == [stimulus.plane_act(vector.activations, plane)
+                                                                 for plane in (3, 2, 1, 0)]
+            assert np.diff([conversion.accept for conversion in planes]) == pytest.approx([1e-6] * 3)
+            for conversion in planes:
+                assert schedule.weights_at(conversion.accept) == vector.weights
+
+
+def test_bitserial_reaches_full_scale_on_written_weights():
+    assert stimulus.SCHEDULES["column_bitserial_corners"].vectors[-1].product == 1800
+    for name in ("column_bitserial", "column_bitserial_corners"):
+        schedule = stimulus.SCHEDULES[name]
+        assert schedule.writes and schedule.preset == [15 - weight for weight in stimulus.SERIAL_WEIGHTS]
+
+
+def test_plane_bits_take_each_row_in_its_place():
+    assert stimulus.plane_act([1, 2, 4, 8, 0, 0, 0, 15], 0) == 0b10000001
+    assert stimulus.plane_act([1, 2, 4, 8, 0, 0, 0, 15], 3) == 0b10001000
+
+
+def test_host_inputs_change_while_clk_is_high():
+    for schedule in stimulus.SCHEDULES.values():
+        levels = stimulus.start_levels(schedule) + stimulus.accumulate_levels(schedule)
+        levels += [level for row in range(stimulus.ROWS) for level in stimulus.act_levels(schedule, row)]
+        for time, _ in levels:
+            phase = time % stimulus.PERIOD
+            assert 0 < phase and phase + stimulus.EDGE < stimulus.PERIOD / 2
 
 
 def test_power_converts_mid_scale_and_full_scale_in_own_periods():
@@ -494,6 +638,29 @@ def test_bad_activations_fail(text):
         stimulus.parse_acts(text)
 
 
+@pytest.mark.parametrize("text, vectors", [("15,0,7,3,12,1,9,4", [[15, 0, 7, 3, 12, 1, 9, 4]]),
+                                           ("0,0,0,0,0,0,0,1/15,15,15,15,15,15,15,15", [[0] * 7 + [1], [15] * 8])])
+def test_four_bit_activations_are_parsed(text, vectors):
+    assert stimulus.parse_vectors(text) == vectors
+
+
+@pytest.mark.parametrize("text", ["15,0,7,3,12,1,9,16", "15,0,7", "15,0,7,3,12,1,9,4,1", "15,0,7,3,12,1,9,x",
+                                  "15,0,7,3,12,1,9,4/", "0xf,0,0,0,0,0,0,0", "-1,0,0,0,0,0,0,0", ""])
+def test_bad_four_bit_activations_fail(text):
+    with pytest.raises(ValueError):
+        stimulus.parse_vectors(text)
+
+
+def test_user_vectors_round_trip(tmp_path):
+    assert stimulus.main(["--weights", "3,12,5,10,15,0,9,14", "--act", "0xa5",
+                          "--act4", "15,0,7,3,12,1,9,4", str(tmp_path)]) == 0
+    schedule = stimulus.read_user(tmp_path)
+    assert schedule.conversions[0].count == 22
+    assert len(schedule.conversions) == 1 + stimulus.PLANES
+    assert [vector.product for vector in schedule.vectors] == [427]
+    assert measure.expected_sums(schedule)[schedule.vectors[0].last] == 427
+
+
 def test_user_stimulus_round_trip(tmp_path):
     assert stimulus.main(["--weights", "3,12,5,10,15,0,9,14", "--act", "0xa5,0xff", str(tmp_path)]) == 0
     schedule = stimulus.read_user(tmp_path)
@@ -523,7 +690,8 @@ def test_makefile_writes_the_user_stimulus_where_the_deck_reads_it():
 
 
 @pytest.mark.parametrize("variables", [["WEIGHTS=3,12,5,10,16,0,9,14"], ["WEIGHTS=3,12,5"], ["ACT=0x100"],
-                                       ["ACT=0xg1"], ["WEIGHTS=3,12,5,10,15,0,9,14", "ACT=300"]])
+                                       ["ACT=0xg1"], ["WEIGHTS=3,12,5,10,15,0,9,14", "ACT=300"],
+                                       ["ACT4=15,0,7,3,12,1,9,16"], ["ACT4=15,0,7"]])
 def test_make_column_refuses_bad_arguments(variables):
     root = Path(__file__).parents[1]
     result = subprocess.run(["make", "-s", "-C", str(root), "column", "SIGNOFF=false", *variables],

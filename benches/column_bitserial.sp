@@ -1,0 +1,16 @@
+Solcim column: four-bit activations bit-serially at 1 MS/s, a mixed vector and one on plane 3 alone, on written weights
+.include $ROOT/benches/column_harness.spice
+.include $ROOT/benches/stimulus/column_bitserial.spice
+vtie vref_dac vref 0
+
+.save v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(sum10) v(sum9) v(sum8) v(sum7) v(sum6) v(sum5) v(sum4) v(sum3) v(sum2) v(sum1) v(sum0) v(done)
+.save v(xcolumn.col) v(xcolumn.dac) i(vvdd) i(vvref) i(vvlogic) v(vdd) v(vref_source)
+
+.control
+set num_threads=1
+tran 50n 8.85u
+wrdata column_bitserial.txt v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(sum10) v(sum9) v(sum8) v(sum7) v(sum6) v(sum5) v(sum4) v(sum3) v(sum2) v(sum1) v(sum0) v(done) v(xcolumn.col) v(xcolumn.dac)
+wrdata column_bitserial_supply.txt i(vvdd) i(vvref) i(vvlogic) v(vdd) v(vref_source)
+.endc
+.end

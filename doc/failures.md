@@ -401,3 +401,79 @@ gives a step of about 1.6 fC each way with the last decision. The gate
 tracks now run clkb, outp, lp, clk, inn, inp from the row up; the couplings
 are 0.10 and 0.06 fF, and column_transfer at tt resolves the sweep to
 0.024 LSB INL.
+
+## Magic's generator needed a box
+In a fresh headless Magic session the first `magic::gencell` call failed
+before the comparator's devices were drawn. The generator places the device
+at the cursor box, and a new session has none. The drawing scripts now set a
+`box` before each call.
+
+## First comparator drawing failed DRC
+KLayout and Magic found three kinds of error on the first drawing. The nwell
+had notches below the row, where the generated devices' own wells reach past
+the drawn well, so the well now extends 0.4 um below the row. Via1 and via2
+had 0.075 and 0.05 um of enclosure on two adjacent sides against 0.085 um, so
+tracks are 320 nm wide with 370 nm pads, 380 nm verticals and track ends
+250 nm past the last via. A via1 stacked on a via2 at the rails was flagged
+by Magic, so the via1 is offset and joined to the via2 in met2.
+
+## First comparator drawing failed LVS
+The inp track had no vertical down to the turned half's A units, so LVS found
+the pair split in two nets. An X_INP vertical joins them.
+
+## Trip bench lost its bisection bounds
+The first comparator_trip deck kept its bisection bounds in vectors of the
+transient's plot, which ngspice drops when the next analysis makes a new
+plot, so every search after the first started from nothing. The bounds now
+live in the `const` plot (`setplot const`) and each decision in a shell
+variable.
+
+## Logic clock gates cost more than the logic they gated
+The conversion logic drew 3.51 uW at 100 kS/s (sar_flow). With the
+registers that change once a conversion moved behind a second latch-based
+clock gate (the kit's dlclkp) fed from the first, the flow gave 2.77 uW:
+the first gate alone took 0.29 uW from the free-running clock, each gate
+below it 0.05 to 0.21 uW, and the 13 flops that saw every cycle 0.05 uW
+each. The gates are now OR gates of the clock and the inverted enable
+(or2b), whose input toggles with the output held high cost almost nothing,
+and every flop takes only the edges at which it may change: the state is
+Gray-coded and each of its bits, each DAC bit, the code and sum, and the
+inputs have their own gate. The flow gives 1.42 uW (sar_flow, routed). An OR
+gate needs its enable to change only while the clock is high, so start must
+change only then, which the benches now do.
+
+## Second-level gates needed hold buffers
+With the second clock gate hung off the first gate's output, the flops
+behind it took their edge one gate later than the flops that feed them, and
+the flow inserted 18 hold buffers on the step and DAC nets (-0.50 ns before
+repair). Every flop now sits one gate below gated_clk. The code and sum
+gate drives 18 flops and still lagged the single-flop DAC gates by enough to
+need 4 hold buffers (-0.022 ns), so it is the kit's or2b_2.
+
+## The 37 delay cells were port buffers
+The routed netlist of the first logic held 37 sky130_fd_sc_hd__clkdlybuf4s15_1,
+which we had taken for hold fixes. The flow's logs show no hold repair: global
+placement buffers every port by default, with the kit's weakest buffer, and
+that is the delay cell. The ports meet the column's interface cells a few
+microns away, so the flow no longer buffers them (DONT_BUFFER_PORTS), which
+saved 0.26 uW.
+
+## Clock tree of three buffers on three sinks
+CTS built a root buffer and two leaves on gated_clk even when it drove only
+three gates, 0.16 to 0.23 uW at 100 kS/s. Every clock net of the logic
+drives one gate or a few flops, so CTS now skips gated_clk (flow/cts.tcl)
+and the routed nets are timed as placed.
+
+## OpenROAD crashed in the flow's power report
+With the state bits gated by their own next-state change, the flow's stage
+reports crashed with signal 11 in sta::Power::findActivity, which follows
+activity round the loop from a flop through its gate's enable. The flow's
+stage reports are off (SKIP_REPORT_METRICS); the figures come from
+flow/report.tcl with the workload's VCD, which annotates every pin.
+
+## Comparator fired while rst_n cleared the state
+In the logic bench, an rst_n asserted in the low half of cycle 9 made the
+comparator fire twice in 1 069 conversions. The state bits are separate
+flops now, and while they cleared one after another the state passed
+through a deciding code with the clock low. comp_clk is now gated by rst_n
+as well.
