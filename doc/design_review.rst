@@ -9,7 +9,9 @@ reading. Rows 13 to 18 come from the review of the first landing (section
 "Review of the first landing" of the design review of the column plan,
 findings 10 to 15 in order), and rows 19 and 20 from the drawn array. Rows
 21 to 29 come from the review of the second landing (findings 16 to 19, 21,
-23 and 24) and from the review of the plan's new steps (findings 27 and 28). A
+23 and 24) and from the review of the plan's new steps (findings 27 and 28).
+Rows 30 to 34 come from the same two reviews and were taken up with the
+logic's power and the bit-serial mode (findings 20, 22, 25, 26 and 29). A
 figure in the table comes from a schematic simulation unless it says
 extracted, and names the bench or run in its last column. The capacitor
 array, the comparator and the two plate resets are drawn, and every column
@@ -182,9 +184,12 @@ schematics. Figures quoted in a row before the comparator was drawn say so.
        takes the logic's power at tt from a gate-level workload at
        100 kS/s, and the standby bench runs the synthesised netlist as kit
        cells at transistor level, so current_na counts the logic's supply.
-     - standby at ff_hot, 9.64 nA with 7.86 nA from the logic supply
-       (extracted array, synthesised logic). logic_power of sar_flow,
-       3.51 uW at 100 kS/s, reported apart from the column's power.
+       The logic now gates its clock a register group at a time with the
+       kit's or2b gates (row 32) and has 40 flip-flops and 8 latches.
+     - standby at ff_hot, 13.95 nA with 12.07 nA from the logic supply
+       (extracted array, synthesised logic; 9.64 and 7.86 nA before row
+       32). logic_power of sar_flow, 1.418 uW at 100 kS/s (3.51 uW before
+       row 32), reported apart from the column's power.
    * - 16
      - The power row rested on two seeded low counts (13 and 0).
      - misleads
@@ -328,8 +333,67 @@ schematics. Figures quoted in a row before the comparator was drawn say so.
        extracted cell takes 0.739 pJ. With the array, comparator and resets
        drawn the column draws 0.957 uW (vdd 0.570, vref 0.386), and the
        interface cells 0.306 uW, up from 0.209, for the comparator's clock
-       inverters in two halves and 23.8 fF of clk wiring.
+       inverters in two halves and 23.8 fF of clk wiring. With the logic
+       gated a register group at a time the column draws 0.960 uW (vdd
+       0.573) and the interface cells 0.309 uW.
      - power at tt (solcim); comparator_energy at tt (solcim_blocks).
+   * - 30
+     - done was a decode of the binary step counter (step == 15). At 0111
+       to 1000, 1011 to 1100 and 1101 to 1110 unequal clock-to-Q delays can
+       show 1111 for a moment, so a host that takes done as an edge reads
+       the previous code. Zero-delay benches cannot show it.
+     - may fail in silicon
+     - done is a flop of its own, clocked by the gate of DAC bit 0, which
+       opens at the edges that end cycles 7, 8 and 9. The step is now
+       Gray-coded as well, so each edge of a conversion flips one state bit.
+     - logic_done_flop (sar_logic): no cell but a buffer between a flop and
+       done in the synthesised netlist, 0 cells.
+   * - 31
+     - The README opened with "under 1 uW at 100 kS/s" while the IP drew
+       4.67 uW with its interface cells and logic.
+     - misleads
+     - README and datasheet give the whole IP's power at the top beside
+       the column's row: column 0.960, interface cells 0.309 and logic
+       1.418 uW, 2.69 uW in all at 100 kS/s, with the interface cells'
+       share and what sets it.
+     - power (column_power at tt, with the interface cells' figure);
+       logic_power_budget (sar_flow).
+   * - 32
+     - A logic row of 1.0 uW at 100 kS/s cannot be met with a clocked SAR:
+       the clock alone sets a floor near 1.1 uW with one gate for the
+       registers that change once a conversion.
+     - the row can never be met
+     - The project's row holds the logic within 1.5 uW in binary use. The
+       logic went further than one gate: a root gate and one kit or2b gate
+       for each state bit, each DAC bit, the reset flop, the inputs, the
+       code and sum, and the row latches, so every flop takes only the
+       edges at which it may change. The 37 delay buffers were the
+       placement's port buffers and went with them. Routed: 1.418 uW, clock
+       0.410, sequential 0.510, combinational 0.499 uW; 5.58 uW on one
+       four-bit vector every 10 us.
+     - logic_power_budget, flow_routing, flow_setup and flow_hold
+       (sar_flow, routed, tt Liberty for power).
+   * - 33
+     - done taken from the gated result registers is set in cycle 9 and has
+       no edge to clear it until the next conversion, so at 100 kS/s a host
+       that waits for done to rise never sees a second edge.
+     - blocks the function
+     - The done flop is set at the edge that ends cycle 8 and cleared at
+       the edge that ends cycle 9, from a gate that opens at both.
+     - logic_bench (sar_logic): one done pulse a finished conversion,
+       exactly one cycle wide; logic_done_flop.
+   * - 34
+     - A new accumulate input left floating is X in Icarus, which the reset
+       test refuses, and in SPICE a floating input to the interface cells
+       draws crowbar current that lands in standby.
+     - misses a binding row
+     - accumulate is driven in every bench: through 1 kOhm from a source in
+       every column deck, column_power and column_standby included (low, or
+       the bit-serial schedule), by the flow's power bench, and in the reset
+       test, which holds it unknown with the other inputs until the reset
+       has been checked and then low.
+     - logic_reset (sar_logic), 0 unknowns; standby at ff_hot (solcim),
+       13.95 nA with the new logic at transistor level.
 
 Checked and found sound in the first reading: the half unit keeps its ratio
 across the capacitor corners, the reset settles in a few ns, plate leakage at

@@ -9,18 +9,38 @@ a plate of cap_mim_m3_1 units and read by a 7-bit SAR converter that compares
 it with a second plate of the same units. The target is under 1 uW at
 100 kS/s from a 1.62 to 1.98 V supply over 0 to 70 C.
 
-At 100 kS/s the column draws 0.957 uW against that 1 uW limit. The whole IP
-as a user integrates it draws 4.77 uW: the column, 0.306 uW in the kit cells
-that carry the logic's outputs to the column, and 3.51 uW in the conversion
-logic, which the specification reports apart (column_power and sar_flow at
-tt, in the sign-off run below). The comparator takes about 0.517 uW of the
+At 100 kS/s the column draws 0.960 uW against that 1 uW limit. The whole IP
+as a user integrates it draws 2.69 uW at 100 kS/s:
+
+| part | power at 100 kS/s, count 60 | row and run |
+|---|---|---|
+| column | 0.960 uW (limit 1.0) | power, column_power at tt |
+| interface cells | 0.309 uW | column_power at tt, reported apart |
+| conversion logic | 1.418 uW: clock 0.410, sequential 0.510, combinational 0.499 (the project's limit 1.5) | logic_power_budget, sar_flow at the tt Liberty |
+| whole IP | 2.69 uW | the sum of the three |
+
+The specification reports the logic apart, so its power row holds the column
+alone. The interface cells are the kit cells that carry the clock and the
+comparator's decision into the logic and its 19 outputs to the column's
+gates, on the logic's supply. Their 11 % share is set by the clock: the
+clock buffer passes the free-running 10 MHz clock at every cycle, idle or
+not (0.097 uW), and the comparator clock's buffer drives the drawn
+comparator's two clock-inverter halves and 23.8 fF of clk wiring seven
+times a conversion (0.139 uW); the other 19 buffers take 0.072 uW (a copy
+of the column_power deck at tt with those two buffers on supplies of their
+own). The comparator takes about 0.517 uW of the
 column's power (0.739 pJ a decision, seven decisions a conversion), against
 0.511 uW on its schematic before it was drawn.
+
+Multi-bit activations are applied one bit plane a conversion, plane 3
+first, and summed in the logic: a four-bit vector takes four conversions at
+1 MS/s and sum[10:0] returns the sum of weight times activation, 0 to 1800
+(section Bit-serial activations).
 
 ## Block diagram
 
 ```
- wl[7:0] bl[3:0] blb[3:0]                act[7:0] start clk rst_n
+ wl[7:0] bl[3:0] blb[3:0]     act[7:0] accumulate start clk rst_n
       |                                          |
  +----v-------+   q   +----------------+  act_row  +-------------------+
  | bitcells   |------>| plate drivers  |<----------| solcim_sar        |
@@ -35,7 +55,7 @@ column's power (0.739 pJ a decision, seven decisions a conversion), against
                      reset -->|col    dac|<-- reset <--------+     |
                           +---v----------v-----+                  |
                           | PMOS StrongARM     |<-----------------+
-                          | comparator         |--- dec ---> solcim_sar --> code[6:0] done
+                          | comparator         |--- dec ---> solcim_sar --> code[6:0] sum[10:0] done
                           +--------------------+
 ```
 
@@ -49,7 +69,7 @@ logic runs in ngspice's d_cosim behind kit standard cells, except in
 column_standby, which runs the synthesised logic as kit cells at transistor
 level. The figures below come from the sign-off run of .ci/run on a clean
 clone with /usr/bin/python3 first on PATH and an empty HOME (all three
-configurations SIGNOFF PASS, 39.3 minutes of wall time on 8 cores), except
+configurations SIGNOFF PASS, 22.7 minutes of wall time on 8 cores), except
 driver_settling, which comes from `make blocks` on the schematic, and the
 comparator's offset at 0.75 V, from
 `signoff sim signoff/solcim_blocks.toml comparator_trip --corner tt --at cm=0.75 --samples 30`.
@@ -59,18 +79,22 @@ the plots.
 | row or bench | limit | figure | corners |
 |---|---|---|---|
 | function_tt, function_corners (column_function) | 0 wrong codes | 0 of 14 codes (8 read-backs, 4 products, then counts 120 and 105 after a rewrite) | tt, ss_cold, ff_hot, sf_cold, fs_hot |
-| inl_tt, inl_corners (column_transfer) | 1.0 LSB at tt, 1.5 LSB | 0 LSB; resolved by the residue 0.024 LSB at tt, 0.020 to 0.030 LSB over the corners | every corner |
+| binary_sums (column_function), the project's own row | 0 sums other than the code | 0 of 14, accumulate low | every corner |
+| bitserial_corners (column_bitserial_corners), the project's own row | 0 wrong sums | 0 of 8: a mixed vector (sum 422) and full scale (1800), four planes each | every corner |
+| bitserial_tt (column_bitserial), the project's own row | 0 wrong sums | 0 of 8: a second mixed vector (596) and one on plane 3 alone (256) | tt |
+| inl_tt, inl_corners (column_transfer) | 1.0 LSB at tt, 1.5 LSB | 0 LSB; resolved by the residue 0.024 LSB at tt, 0.021 to 0.030 LSB over the corners | every corner |
 | transfer_codes (column_transfer), the project's own row | 0 wrong codes | 0 of 18 (the sweep, then counts 7 and 105) | every corner |
-| code_sigma (column_mismatch, 30 samples) | 0.64 LSB2, 0.8 LSB rms (stretch 0.25 LSB2, 0.5 LSB rms) | 0.489 LSB2, 0.699 LSB rms: mean +0.015 LSB, sigma 0.711 LSB; 17 of the 30 samples return 60; stretch missed | tt |
+| code_sigma (column_mismatch, 30 samples) | 0.64 LSB2, 0.8 LSB rms (stretch 0.25 LSB2, 0.5 LSB rms) | 0.488 LSB2, 0.698 LSB rms: mean +0.018 LSB, sigma 0.710 LSB; 17 of the 30 samples return 60; stretch missed | tt |
 | nominal_count60 (column_mismatch without mismatch), the project's own row | -0.1 to 0.1 LSB | -0.0875 LSB | tt |
-| power (column_power, 100 kS/s) | 1.0 uW | 0.957 uW at count 60: vdd 0.570, vref 0.386 (DAC drivers 0.254); 0.926 uW at count 120; interface cells 0.306 apart | tt |
-| logic_power (sar_flow), reported apart | none | 3.51 uW at 100 kS/s, routed logic, gate-level workload | tt Liberty |
-| standby (column_standby) | 100 nA (stretch 20) | 9.74 nA: vdd 1.77, vref 0.11, logic supply 7.86 (synthesised logic and interface cells), stretch met | ff_hot |
-| model_agreement (model_agreement) | 0.3 LSB | 0.0107 LSB: resolved INL 0.0213 LSB from the model, 0.0320 LSB from the transistors | tt |
-| model_level_agreement (model_agreement), the project's own row | 0.1 LSB | 0.0131 LSB, the resolved levels before the fit | tt |
+| power (column_power, 100 kS/s) | 1.0 uW | 0.960 uW at count 60: vdd 0.573, vref 0.386 (DAC drivers 0.254); 0.926 uW at count 120; interface cells 0.309 apart | tt |
+| logic_power (sar_flow), reported apart; logic_power_budget, the project's own row | none; 1.5 uW | 1.418 uW at 100 kS/s in binary use: clock 0.410, sequential 0.510, combinational 0.499; 5.58 uW with one four-bit vector every 10 us; routed logic, gate-level workload | tt Liberty |
+| standby (column_standby) | 100 nA (stretch 20) | 13.95 nA: vdd 1.77, vref 0.11, logic supply 12.07 (synthesised logic and interface cells), stretch met | ff_hot |
+| model_agreement (model_agreement) | 0.3 LSB | 0.0105 LSB: resolved INL 0.0213 LSB from the model, 0.0317 LSB from the transistors | tt |
+| model_level_agreement (model_agreement), the project's own row | 0.1 LSB | 0.0127 LSB, the resolved levels before the fit | tt |
 | model_offset (model), the project's own row | -0.5 to 0.5 LSB | +0.027 LSB, the model's mean code error at count 60 over drawn patterns | tt |
 | logic_bench, logic_reset, logic_reset_spacing (sar_logic) | 0 failures, 0 unknowns, 40 ns | 0, 0, 50 ns | Icarus |
-| flow_routing, flow_setup, flow_hold (sar_flow) | 0, 0 ns, 0 ns | 0 violations, 8.94 ns setup and 0.242 ns hold slack | slow and fast Liberty, 5% derate |
+| logic_done_flop (sar_logic), the project's own row | 0 cells | 0: done is a flop's output in the synthesised netlist | Yosys |
+| flow_routing, flow_setup, flow_hold (sar_flow) | 0, 0 ns, 0 ns | 0 violations, 9.42 ns setup and 0.152 ns hold slack, no delay cells | slow and fast Liberty, 5% derate |
 | array_inl_tt, array_inl_corners (array_transfer, solcim_array) | 1.0 LSB at tt, 1.5 LSB | 0.034 LSB at tt, 0.026 at ss_cold, 0.040 at ff_hot, extracted | tt, ss_cold, ff_hot |
 | array_level (array_transfer), the project's own row | 0.1 LSB (aim 0.05) | 0.040 LSB at tt, 0.052 at ss_cold, 0.046 at ff_hot, extracted; aim missed at ss_cold | tt, ss_cold, ff_hot |
 | array_weight (array_transfer), the project's own row | 0.05 units | 0.022 units at tt, 0.020 at ss_cold, 0.024 at ff_hot (bdac6), extracted | tt, ss_cold, ff_hot |
@@ -84,7 +108,8 @@ The planted faults are caught in the same run: swapped_dac_drivers by
 model_level_agreement (the transistors' levels up to 4 LSB from the model's,
 8 wrong codes in the sweep; it fails function_tt too, but the agreement
 bench is the shorter rerun), dp_stub (a dp track 20 um longer on one half of
-the drawn comparator) by model_offset, kept_trial_bit by logic_bench, in
+the drawn comparator) by model_offset, kept_trial_bit and sum_not_doubled
+(a plane added to the sum without doubling it) by logic_bench, in
 solcim_blocks long_dp_route by comparator_offset_nominal, and, in
 solcim_array, shifted_unit_pair by the centroid check,
 swapped_dac_routes by LVS, column_route_under_dac by array_cross_coupling
@@ -104,7 +129,7 @@ and extracted, one LSB taken as 5.60 mV at the plate):
 Before it was drawn, the comparator's schematic (W 8 L 1 latch pmos, one
 tail, 2 fF wire estimates) read 3.38, 2.58 and 2.73 mV at the same common
 modes (comparator_offset, staircase). The code error at count 60 grew with
-it: root mean square 0.699 LSB against 0.512 before.
+it: root mean square 0.698 LSB against 0.512 before.
 
 ### Drawn array
 
@@ -131,7 +156,7 @@ against 0.472 LSB before.
 
 With the comparator's schematic, the root mean square at count 60 missed the
 0.5 LSB stretch by 0.012 LSB (0.512 LSB, mean -0.16, sigma 0.495). With the
-drawn comparator it reads 0.699 LSB (mean +0.015, sigma 0.711), because the
+drawn comparator it reads 0.698 LSB (mean +0.018, sigma 0.710), because the
 drawn cell's offset sigma at 0.35 V is 3.39 mV against 2.58 on the old
 schematic (next section).
 
@@ -195,18 +220,76 @@ pair of 40 um2 a side reached 1.81 mV but took 0.810 pJ and 42 ns at
 sf_cold, and every um2 of pair a side cost 5 to 7 fJ a decision (ten
 candidates, 30 samples each).
 
+### Conversion logic
+
+The logic (rtl/solcim_sar.sv) is 40 flip-flops, 8 latches and 16 clock
+gates of the kit (Yosys synthesis), and every flop takes only the clock
+edges at which it may change. A root gate passes clk from the edge that
+accepts start to the end of the tail cycle after a conversion; below it one
+gate for each of the four state bits, one for each of the seven DAC bits
+(which also clocks done), one for the reset flop, one for the inputs (act
+and accumulate, at the edge that accepts start), one for the code and sum
+(at the edge that ends cycle 8) and one for the eight row latches (cycle 0).
+Each gate is the kit's or2b, an OR of its clock and the inverted enable, so
+its output idles high and every enable changes while the clock is high. The
+state is Gray-coded, so each edge of a conversion flips one state bit. done
+is a flop of its own, set at the edge that ends cycle 8 and cleared at the
+edge that ends cycle 9, so every conversion gives one pulse one cycle wide,
+and logic_done_flop holds that no cell but a buffer lies between a flop and
+done in the synthesised netlist. The row activations are latches loaded in
+the low half of cycle 0 and gated by eval, which is a state bit, so no
+bottom plate can glitch while the plates float.
+
+Routed by the stock OpenROAD flow (`make flow`, sar_flow in the sign-off
+run), the logic draws 1.418 uW at 100 kS/s on its gate-level workload at the
+tt Liberty: clock 0.410, sequential 0.510 and combinational 0.499 uW, against
+3.51 uW before (34 flops on one gated clock and 37 delay buffers). Those 37
+were not hold fixes but the buffers that global placement puts on every
+port, the kit's clkdlybuf4s15_1, which took 0.26 uW; the flow's
+configuration now leaves the ports unbuffered, since each meets one of the
+column's interface cells a few microns away. The routed netlist holds no
+delay cell and meets hold by 0.152 ns at the fast Liberty, with the hold
+margin unchanged at 0.1 ns. The review put
+the floor of a clocked SAR near 1.1 uW with one gated register group; the
+per-group gates bring the clock part to 0.41 uW. Going well below 1 uW
+needs another clocking, such as a self-timed SAR step.
+
+### Bit-serial activations
+
+A four-bit vector takes four back-to-back conversions at 1 MS/s, 40 cycles
+of the 10 MHz clock: the host presents plane 3 of the activations with
+accumulate low, then planes 2, 1 and 0 with accumulate high, each with
+start. After each plane sum holds twice the previous sum plus the plane's
+code, registered with code at the edge that ends cycle 8, and after plane 0
+it holds the sum of weight times activation, 0 to 1800. sum saturates at
+2047 and never wraps. In binary use accumulate stays low and sum equals
+code.
+
+| figure | value | run |
+|---|---|---|
+| wrong sums, a mixed vector (422) and full scale (1800), four planes each | 0 of 8 at every corner | column_bitserial_corners, transistors, extracted array, comparator and resets |
+| wrong sums, a second mixed vector (596) and plane 3 alone (256) | 0 of 8 | column_bitserial at tt, the same |
+| column energy a four-bit vector, vdd and vref | 34.9 to 37.4 pJ over the four vectors at tt; the mean of two vectors from 27.4 pJ at sf_cold to 47.1 pJ at ff_hot | column_bitserial and column_bitserial_corners |
+| interface cells' energy a four-bit vector | 8.1 to 9.4 pJ at tt | column_bitserial and column_bitserial_corners at tt |
+| logic energy a four-bit vector | 55.8 pJ (5.58 uW with one vector every 10 us) | sar_flow, routed logic at the tt Liberty, gate-level workload |
+
+The logic bench checks the sum after every plane of 120 four-bit vectors
+drawn from a fixed seed, with accumulate changing between planes, start in
+cycle 9, rst_n in the middle of a sequence and a sequence that saturates.
+
 ### Run time
 
 column_mismatch takes about 3 minutes of CPU a sample with the extracted
 array and comparator, and its 31 runs (30 samples and the nominal column) are
-most of the sign-off run; column_function and column_transfer at five
-corners take most of the rest. The three configurations run side by side.
-The whole of .ci/run on a clean clone with an empty HOME took 34.5 minutes
-with all three at full priority (the column's configuration 30.5 minutes of
-benches and 3.3 of faults) and 39.3 minutes with the drawn cells' on two
-cores, against the aim of 30: drawn, the comparator's extracted netlist
-slows every column deck. The Makefile now runs the drawn cells' and the
-array's configurations at a lower priority on every core.
+most of the sign-off run; column_function, column_transfer and the
+bit-serial decks at five corners take most of the rest. The three
+configurations run side by side, the drawn cells' and the array's at a lower
+priority on every core. The whole of .ci/run on a clean clone with an empty
+HOME and /usr/bin/python3 first on PATH took 22.7 minutes on 8 cores with
+nothing else running (the column's configuration 20.3 minutes of benches and
+1.7 of faults), against the aim of 30. The run before the Makefile lowered
+the drawn cells' priority, with their configuration on two cores, took 39.3
+minutes.
 signoff/pending lists what is still open, and is empty.
 
 ## Sign-off
@@ -242,14 +325,18 @@ interpreter.
 | command | what it does |
 |---|---|
 | `make` | builds the logic for d_cosim, draws the array, and runs the whole column at the typical corner on the default weights, printing each code (3.3 minutes on one core, with a line at the start that says so) |
-| `make test` | the unit tests, then `signoff run` on the three configurations in signoff/ side by side, each into its log under build/logs, printed once all end (about 30 minutes on 8 cores) |
+| `make test` | the unit tests, then `signoff run` on the three configurations in signoff/ side by side, each into its log under build/logs, printed once all end (about 23 minutes on 8 cores) |
 
 `make column WEIGHTS=3,12,5,10,15,0,9,14 ACT=0xa5` converts a user's own
 weights, row 0 first, written through the word lines and bitlines, and one or
 more activation bytes (`ACT=0xa5,0x0f`), and prints each code against its
 count. It takes about 40 s for one activation and 10 s more for each further
 one, and refuses a weight above 15, a count of weights other than eight, and
-an activation above 0xff.
+an activation above 0xff. `make column WEIGHTS=... ACT4=15,0,7,3,12,1,9,4`
+converts four-bit activations bit-serially, eight values 0 to 15 a vector
+and vectors apart by '/' (`ACT4=15,0,7,3,12,1,9,4/1,2,3,4,5,6,7,8`), and
+prints the sum after each plane against its expected value; it refuses a
+value above 15 and a vector of other than eight values.
 
 Other targets, outside CI:
 
@@ -272,11 +359,13 @@ Other targets, outside CI:
 | wl[7:0] | in | word lines, one row a write |
 | bl[3:0], blb[3:0] | in | bitline pairs, driven complementary before the word line rises |
 | act[7:0] | in | activations, registered at the clock edge that accepts start |
-| start | in | accepted at a rising clock edge while idle or in cycle 9 of a conversion |
+| accumulate | in | sampled with start: 0 begins a new sum with this conversion's code, 1 adds the code to twice the previous sum; tie low in binary use |
+| start | in | accepted at a rising clock edge while idle or in cycle 9 of a conversion; it may change only while clk is high, since it opens the logic's clock gate |
 | clk | in | 10 MHz |
 | rst_n | in | asynchronous reset, active low |
-| code[6:0] | out | sum of weight times activation, registered in cycle 9 and held |
-| done | out | high for cycle 9 of each conversion |
+| code[6:0] | out | sum of weight times activation, registered at the edge that ends cycle 8 and held |
+| sum[10:0] | out | running sum of the bit-serial mode, registered with code and held; saturates at 2047; equals code with accumulate low |
+| done | out | high for cycle 9 of each conversion, straight from a flop |
 | vdd | supply | 1.62 to 1.98 V |
 | vref | supply | 1.2 V reference, for the column drivers |
 | vref_dac | supply | reference of the DAC drivers, tied to vref in the product |
@@ -285,15 +374,17 @@ Other targets, outside CI:
 
 | cycle | action |
 |---|---|
-| 0 | rising edge accepts start and registers act; activations, eval and DAC bits are already low; reset rises at the falling edge |
+| 0 | rising edge accepts start and registers act and accumulate; activations, eval and DAC bits are already low; the row latches load in the low half; the reset, high while idle, rises at the falling edge after a back-to-back start |
 | 1 | reset falls at the falling edge |
 | 2 | activations, eval and the 64 trial rise at the rising edge; the comparator fires at the falling edge |
 | 3 to 8 | each rising edge takes the last decision and sets the next trial; the comparator fires at each falling edge |
-| 9 | the last decision gives code and done; the rising edge that ends the cycle drops activations, eval and the DAC bits |
+| 9 | the edge that begins it registers code and sum with the last decision and sets done; the edge that ends it drops done, activations, eval and the DAC bits |
+| tail | after a conversion that no start follows: the reset rises at the falling edge, and the logic then idles with its clock gated off |
 
 While idle the reset holds both plates at ground and the comparator is held in
-reset. The logic has a single clock domain; the reset and the comparator clock
-change at falling edges, half a cycle from every bottom-plate edge.
+reset. The logic has a single clock, gated a register group at a time; the
+reset and the comparator clock change at falling edges, half a cycle from
+every bottom-plate edge.
 
 Writes must fall between conversions, outside cycles 1 to 9. A write moves a
 bitcell, and with it a bottom plate, while the plates float, and nothing in
