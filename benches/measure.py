@@ -139,19 +139,19 @@ def expected_sums(schedule):
     return sums
 
 
-
 def code_report(schedule, path):
     """Each code against its count, each sum against the expected one, and each vector's sum against its product."""
     codes, sums, _ = conversion_codes(schedule, path)
+    expected_totals = expected_sums(schedule)
     errors = 0
-    for conversion, code, total, expected in zip(schedule.conversions, codes, sums, expected_sums(schedule)):
+    for conversion, code, total, expected in zip(schedule.conversions, codes, sums, expected_totals):
         wrong = code != conversion.count
         errors += wrong
         print(f"conversion act 0x{conversion.act:02x}{' accumulate' if conversion.accumulate else ''}"
               f" count {conversion.count} code {code} sum {total} expected {expected}"
               + (" WRONG" if wrong else "") + (" WRONG SUM" if total != expected else ""))
     print(f"errors = {errors}")
-    print(f"wrong_sums = {sum(total != expected for total, expected in zip(sums, expected_sums(schedule)))}")
+    print(f"wrong_sums = {sum(total != expected for total, expected in zip(sums, expected_totals))}")
     for vector in schedule.vectors:
         total = sums[vector.last]
         print(f"vector {','.join(map(str, vector.activations))} on weights {','.join(map(str, vector.weights))}:"

@@ -124,14 +124,17 @@ def written_schedule(name, phases):
             weights = phase_weights
         elif pairs:
             first = pairs[-1][0] + CYCLES * PERIOD
-        planes = [(act, False) for act in acts]
+        phase_start = len(pairs)
+
+        def convert(act, accumulate):
+            pairs.append((first + (len(pairs) - phase_start) * CYCLES * PERIOD, act, accumulate))
+
+        for act in acts:
+            convert(act, False)
         for activations in phase_vectors:
-            planes += [(plane_act(activations, plane), plane < PLANES - 1) for plane in reversed(range(PLANES))]
-        for index, (act, accumulate) in enumerate(planes):
-            pairs.append((first + index * CYCLES * PERIOD, act, accumulate))
-        for number, activations in enumerate(phase_vectors):
-            vectors.append(Vector(list(weights), list(activations),
-                                  len(pairs) - 1 - PLANES * (len(phase_vectors) - 1 - number)))
+            for plane in reversed(range(PLANES)):
+                convert(plane_act(activations, plane), plane < PLANES - 1)
+            vectors.append(Vector(list(weights), list(activations), len(pairs) - 1))
     preset = [FULL_WEIGHT - weight for weight in phases[0][0]]
     schedule = Schedule(name, pairs[-1][0] + CYCLES * PERIOD + 5e-8, [], preset, writes, act_changes=True,
                         vectors=vectors)
@@ -396,7 +399,12 @@ def main(arguments):
     try:
         weights = FUNCTION_WEIGHTS if options.weights is None else parse_weights(options.weights)
         vectors = [] if options.act4 is None else parse_vectors(options.act4)
-        acts = [0xFF] if options.act is None and not vectors else parse_acts(options.act) if options.act else []
+        if options.act:
+            acts = parse_acts(options.act)
+        elif options.act is None and not vectors:
+            acts = [0xFF]
+        else:
+            acts = []
     except ValueError as error:
         print(f"stimulus.py: {error}", file=sys.stderr)
         return 2
