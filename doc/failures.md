@@ -477,3 +477,12 @@ comparator fire twice in 1 069 conversions. The state bits are separate
 flops now, and while they cleared one after another the state passed
 through a deciding code with the clock low. comp_clk is now gated by rst_n
 as well.
+
+## Clean-clone run with all of /usr/bin first on PATH
+A run of .ci/run with PATH=/usr/bin:$PATH, meant to put the system python3
+first, failed every column deck: make rtl compiled the logic with the older
+Icarus in /usr/bin (12.0), and ngspice's d_cosim, built against the Icarus
+13 runtime, refused the file ("VVP input file 12.0 can not be run with run
+time version 13.0"). The run with only a python3 link to /usr/bin/python3
+first on PATH passed. The Makefile still takes the first iverilog on PATH
+without checking its version.
